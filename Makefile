@@ -1,0 +1,31 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+LEAVES := $(wildcard leaves/*.mag)
+ARRAYS := m1_array_small m1_array
+ARRAY_GDS := $(foreach cell,$(ARRAYS),build/$(cell)/$(cell).gds)
+
+.PHONY: all arrays test signoff drc lvs clean
+.SECONDEXPANSION:
+
+all: arrays
+
+arrays: $(ARRAY_GDS)
+
+$(ARRAY_GDS): build/%.gds: layout/$$(notdir $$*).sizes.tcl scripts/tile.tcl $(LEAVES)
+	@mkdir -p build
+	$(MAGIC) scripts/tile.tcl $< > build/$(notdir $*).tile.log 2>&1 || { cat build/$(notdir $*).tile.log; exit 1; }
+
+test: all
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/lna.toml
+
+drc lvs: all
+	signoff run signoff/lna.toml --only $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,2 @@
+cell m1_array
+m1 {fingers 120}

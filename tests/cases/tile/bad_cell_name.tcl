@@ -1,0 +1,2 @@
+cell {tcase bad name}
+m1 {fingers 8}

@@ -1,0 +1,2 @@
+cell tcase_empty
+m1 {fingers {}}

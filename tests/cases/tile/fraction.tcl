@@ -1,0 +1,2 @@
+cell tcase_fraction
+m1 {fingers 2.5}

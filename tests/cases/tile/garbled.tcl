@@ -1,0 +1,2 @@
+cell tcase_garbled
+m1 {fingers 8

@@ -1,0 +1,2 @@
+cell tcase_hex
+m1 {fingers 0x10}

@@ -1,0 +1,2 @@
+cell tcase_negative
+m1 {fingers -4}

@@ -1,0 +1,1 @@
+m1 {fingers 8}

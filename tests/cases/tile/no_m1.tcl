@@ -1,0 +1,2 @@
+cell tcase_no_m1
+m2 {fingers 8}

@@ -1,0 +1,1 @@
+cell tcase_odd m1

@@ -1,0 +1,2 @@
+cell tcase_one
+m1 {fingers 1}

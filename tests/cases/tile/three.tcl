@@ -1,0 +1,2 @@
+cell tcase_three
+m1 {fingers 3}

@@ -1,0 +1,2 @@
+cell tcase_word
+m1 {fingers eight}

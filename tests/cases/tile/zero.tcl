@@ -1,0 +1,2 @@
+cell tcase_zero
+m1 {fingers 0}
