@@ -1,0 +1,67 @@
+# functionsizer
+
+functionsizer sizes a two-stage current-reuse UWB LNA (3.1 GHz to 10.6 GHz) for IHP SG13G2 1.2 V CMOS from closed-form equations in Tcl. Every size is then proved by transistor-level simulation in ngspice, by a Magic layout tiled from hand-drawn leaf cells, and by sign-off after extraction. The LNA is meant for the front end of an impulse-radio UWB receiver.
+
+The first cells are the sg13_lv_nmos arrays that M1 and M2 are built from. The sizer, the spirals, the bias block, the benches and the LNA itself are not built yet, and each of them has a row in signoff/pending.
+
+## Setting up
+
+On a fresh machine of the `chip` kind (Magic, KLayout, ngspice, signoff and the PDK in /opt/pdk), two commands do all the set-up:
+
+```
+scripts/install.sh
+export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+```
+
+The first installs the Debian packages that the project uses when they are missing and stops if a tool or the PDK is not there.
+
+## Building and testing
+
+```
+make         # every layout and netlist, in build/
+make test    # the project's tests, ending with a line "N passed, N failed"
+```
+
+`make drc` and `make lvs` run those groups of the sign-off alone while a layout is being worked on.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what `make` has built against the locked specification in signoff/lna.limits.toml:
+
+```
+signoff run signoff/lna.toml
+```
+
+Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every figure, cell, view and fault that is not built or not met yet. CI runs `.ci/run`, which installs, builds, tests, signs off and prints that list.
+
+## Cells
+
+| cell | contents | layout | schematic |
+| --- | --- | --- | --- |
+| m1_array_small | 8 fingers of sg13_lv_nmos, W = 2 um, L = 0.13 um, a dummy at each end, guard ring | build/m1_array_small/m1_array_small.gds | cells/m1_array_small.spice |
+| m1_array | the same with 120 fingers (W = 240 um) | build/m1_array/m1_array.gds | cells/m1_array.spice |
+| lna | the LNA, not laid out yet | | |
+
+| port | description |
+| --- | --- |
+| D | drain strap, Metal2, 5.35 um wide over the top half of the row |
+| G | gate pad, Metal2, at the left end of the row |
+| S | source strap, Metal2, 5.35 um wide over the bottom half of the row |
+| VSS | guard ring, Metal1, which also ties both dummies |
+
+## Layout
+
+The leaves in leaves/ are drawn by hand in Magic's own format, and `scripts/tile.tcl` places them and draws the straps, the gate lead and the ring between them. It draws no device of its own.
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+    scripts/tile.tcl layout/m1_array.sizes.tcl [OUTDIR]
+```
+
+The sizes file is a Tcl dict in the form that the sizer will write, for example `cell m1_array` and `m1 {fingers 120}`. A missing or garbled file, a missing key, a cell name that is not a plain identifier and a finger count that is not a positive decimal integer are refused with exit status 2, and no layout is written.
+
+- nmos_finger holds one gate and both of its contact columns at a pitch of 0.51 um. Neighbouring fingers overlap on a shared column, and every second finger is mirrored, so the columns alternate source and drain and each carries a via to its own strap.
+- nmos_dummy is a finger on its own Activ island, 0.21 um from the row, with gate, source and drain on VSS. Its own island keeps VSS off the array's source, which is not grounded in M1 (it goes to LS1).
+- The straps are 5.35 um of Metal2, which carries 10.7 mA at the kit's 2 mA/um against a stack current of about 6 mA.
+- The gate bar is 1.3 um of Metal1 over the whole row. In the netlist that `signoff run signoff/lna.toml` extracts with parasitics = "rc", G reaches the gates of m1_array through 3.9 ohm.
+- ptap_ring_side (2 um long) and ptap_ring_corner close a ring of p+ Activ, contacts and Metal1 around the array. The ring is sized up to whole sides.
