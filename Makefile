@@ -1,13 +1,14 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := $(wildcard leaves/*.mag)
 ARRAYS := m1_array_small m1_array
 ARRAY_GDS := $(foreach cell,$(ARRAYS),build/$(cell)/$(cell).gds)
 
-.PHONY: all arrays test signoff drc lvs clean
+.PHONY: all arrays check test signoff drc lvs clean
 .SECONDEXPANSION:
 
 all: arrays
@@ -18,7 +19,10 @@ $(ARRAY_GDS): build/%.gds: layout/$$(notdir $$*).sizes.tcl scripts/tile.tcl $(LE
 	@mkdir -p build
 	$(MAGIC) scripts/tile.tcl $< > build/$(notdir $*).tile.log 2>&1 || { cat build/$(notdir $*).tile.log; exit 1; }
 
-test: all
+check: arrays
+	$(foreach cell,$(ARRAYS),$(PYTHON_EXE) scripts/check_layout.py build/$(cell)/$(cell).gds &&) true
+
+test: all check
 	tclsh tests/all.tcl
 
 signoff: all

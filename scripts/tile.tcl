@@ -85,6 +85,8 @@ proc tile_array {root cell fingers out_dir} {
     set ring_width 100
     set ring_piece 400
 
+    # Magic would load an earlier layout of the same name and draw over it.
+    file delete -force $cell.mag $cell.gds
     load $cell -silent
 
     # FINGERS

@@ -139,3 +139,13 @@ foreach {cell count} {m1_array_small 8 m1_array 120} {
         dict get [array_facts [extracted_devices $gds $cell]] dummies
     } -result 2
 }
+
+# REBUILD
+test tile-rerun "a second run over an earlier layout of the same cell replaces it" -body {
+    global tile_cases scratch
+    set out_dir [file join $scratch tile rerun]
+    foreach name {rerun_four rerun_two} {
+        magic_run scripts/tile.tcl [file join $tile_cases $name.tcl] $out_dir
+    }
+    dict get [array_facts [extracted_devices [file join $out_dir tcase_rerun.gds] tcase_rerun]] fingers
+} -result 2

@@ -1,0 +1,154 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, and a second reading of it raised five more cases. This table keeps every finding with the test or run that must cover it and the state that the project has reached. A finding is open until that test or run exists and passes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR1
+     - PSP's operating-point cgg leaves out the overlap capacitance (14.8 fF against 49.2 fF from an AC run for W = 40 um), so a match sized on it misses S11.
+     - blocker
+     - Every capacitance in the device tables comes from AC gate and drain currents.
+     - a test that holds one table point to a separate AC deck within 5%
+     - open, the tables are not built
+   * - DR2
+     - The first-cut input network gives S11 of -5.7 dB at 3.1 GHz and -1.0 dB at 10.6 GHz, with every closed-form condition met, because the Miller admittance of Cgd and the return point of RFB were left out.
+     - blocker
+     - The sizer evaluates Zin(f) of the whole input network, with the Miller term and every spiral's pi model, on the frequency grid and refines there.
+     - the sizer's predicted S11 against one schematic simulation at tt
+     - open, the sizer is not built
+   * - DR3
+     - The kit's deck gives inductor2 a substrate terminal and connects inductor ports on TopMetal2 only, so a two-terminal model with TopMetal1 stubs mismatches every spiral.
+     - blocker
+     - ``inductor2 LA LB SUB`` with SUB on VSS, and both terminals leave the IND area on TopMetal2.
+     - signoff lvs on one spiral leaf as its own cell
+     - open, no spiral leaf is drawn
+   * - DR4
+     - With the source resistor and the 4kTRs reference both at the bench temperature, a true NF of 5.65 dB at ss_hot prints as 5.00 dB.
+     - major
+     - The source resistor is held at 290 K and NF is referred to 4k(290 K)Rs.
+     - the 6 dB pad case at 85 C, which must give 6.73 dB
+     - open, the noise bench is not built
+   * - DR5
+     - signoff fails a figure that meets a lone max only by being negative, so S11 and S22 fail on a good LNA.
+     - blocker
+     - The sp bench lists s11_max_db, s22_max_db and s12_max_db in as_printed.
+     - the first signoff run with the sp bench
+     - open, the sp bench is not built
+   * - DR6
+     - The kit's deck finds an inductor wherever one merged TopMetal2 and TopMetal1 piece touches LA and LB, so an open inner crossunder passes lvs, and a pex that takes sizes from sizes.tcl passes it on.
+     - blocker
+     - pex.tcl traces each spiral from LA to LB, writes no device where the path breaks and takes sizes from the leaf's catalogue entry. The own continuity check stands in where the deck misses, with a 'tool:' row.
+     - the spiral_underpass and spiral_via fault entries for lvs, pex and the continuity check
+     - open, no spiral leaf is drawn
+   * - DR7
+     - With M1 halved the sizer exited non-zero, make stopped before tiling, and the fault was judged on a stale layout.
+     - major
+     - Exit 3 means written with a predicted miss, and the Makefile accepts it. Two entries each for m1_fingers_halved and rfb_shorted.
+     - the m1_fingers_halved entries for S11 and S21
+     - open, the sizer is not built
+   * - DR8
+     - ngspice's MIN and MAX between two frequencies use only the sweep points inside, so a dec 20 sweep read 3.29 GHz to 10.52 GHz as the band.
+     - major
+     - In-band sweeps are linear, with points exactly on 3.1 GHz and 10.6 GHz.
+     - a matched line with a 1 pF shunt, which must give S11 of -7.17 dB at 3.1 GHz and -1.34 dB at 10.6 GHz
+     - open, the sp bench is not built
+   * - DR9
+     - Tables at tt alone hide the headroom problem at ss_hot, where the gate of M2 needs about 1.1 V from a 1.14 V supply.
+     - major
+     - Tables for every corner at VDS of 0.4 V and 0.6 V and VSB of 0 V and 0.5 V. A missing corner stops the sizer. M2's gate follows a replica, with an isolated p-well as the fallback.
+     - the sizer's headroom check at ss_hot, and a test that a missing corner fails
+     - open, and case S1 below shows that the budget itself does not close
+   * - DR10
+     - A resistor-fed mirror gives 3.79 mA at ss_hot, and the best of about 100,000 value sets then reached 10.3 dB of S21.
+     - blocker
+     - A constant-gm reference with a start-up branch holds the stack near 6 mA at ss_hot within a spread of about 1.25 to 1, and widths are chosen at ss_hot.
+     - spec:s21_min at ss_hot after extraction, and the start-up bench
+     - open, and case S4 below shows that this reference does not hold the spread
+   * - DR11
+     - Below the zero-temperature point, current rises with temperature, so ff at 85 C and 1.26 V gave 9.55 mW with the mirror.
+     - major
+     - The corner ff_hot is in the lock.
+     - spec:pdc at ff_hot
+     - open, the op bench is not built
+   * - DR12
+     - The plan's own spiral model gives LD1 519 fF of oxide capacitance, so it self-resonates at 2.5 GHz, below the band.
+     - major
+     - Every resonance uses the catalogue's C, and a spiral that self-resonates below 1.3 times its highest working frequency is rejected.
+     - the spiral model test against Magic's extraction of the same leaf, and the sizer's prediction against simulation
+     - open, the spiral model is not built
+   * - DR13
+     - One fault entry per failing row makes eleven entries, and at 6 to 8 minutes each the total came near the 60 minute CI budget.
+     - major
+     - Each entry's build remakes only what its patch touches, and a whole run is timed on two cores before each layout change lands.
+     - the timed CI run recorded here
+     - in force. The run of .ci/run that landed the m1 arrays is recorded below. No fault entry exists yet, so the budget is not yet tested.
+
+Timed CI runs
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - run
+     - wall time on two cores
+   * - m1_array_small and m1_array through signoff
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main, HOME an empty folder
+     - RUN_TIME_PLACEHOLDER
+
+Second reading of the plan
+--------------------------
+
+These cases were found by reading the plan. Cases S1 and S4 were probed with the shortest simulation that shows them. The others concern parts that are not built, so their rule is written into the pending row of that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 14 12
+
+   * - id
+     - case
+     - finding and rule
+     - covered by
+     - state
+   * - S1
+     - The headroom budget leaves the LD1 drop out of the gate voltage of M2.
+     - It holds, and the miss is larger than stated. At ss_hot with the plan's VDS1 of 0.43 V and LD1 of 18 ohm, the gate of M2 needs 1.32 V against 1.14 V (6 mA, M1 and M2 160 um), because the LS1 drop is missing too and VGS2 is 0.77 V. The isolated p-well returns only 61 mV. No single lever closes it. VDS1 of 0.30 V with LD1 of 6 ohm leaves 52 mV, or 92 mV with the isolated p-well. The sizer's headroom check must sum the LS1 and LD1 drops, VDS1, VGS2 at the true VSB and the replica source's compliance, at every corner.
+     - study/headroom, ss_hot and tt runs
+     - open, listed under the sizer's pending row
+   * - S2
+     - A reference stuck at zero current passes a start-up bench that measures against its own final current, and a 100 ns ramp can start a loop that a slow lab supply cannot.
+     - Not simulated, because the bias block is not built. The start-up bench must ramp VDD in 100 ns and in 10 ms from a discharged state at every corner, and fail unless the final stack current lies within a stated tolerance of the sizer's value. make test runs it.
+     - the start-up bench
+     - not built, listed under its pending row
+   * - S3
+     - Lead and return inductance of LS1 is comparable to LS1 itself (about 0.2 nH against 0.29 nH), and neither the sizer nor the extraction carries it.
+     - Not simulated, because no spiral or LNA layout exists. pex must compute each RF lead's and ground return's inductance from its drawn length and add it to the adjoining inductor2 as a parameter, and the sizer's network must include it.
+     - pex and the spiral model
+     - not built, listed under the spiral model's pending row
+   * - S4
+     - A beta multiplier varies as 1/R squared, so the rppd corner alone spreads it 1.49 to 1 against the 1.25 to 1 that Pdc and S21 allow.
+     - It holds, with smaller numbers. With kit devices, ff_hot over ss_hot is 1.41 in strong inversion, because the resistor part is 1.33 (R to the power 1.6) and the rppd segment spreads 1.195, not 1.22. The weak-inversion variant gives 1.39, because its MOS corner part rises to 1.13. From 6 mA at ss_hot that is 8.4 mA and 10.6 mW at ff_hot. Any reference set by one rppd must hold its MOS and supply dependence together within 1.046.
+     - study/bias_spread, ten .op runs
+     - open, listed under the bias block's pending row
+   * - S5
+     - LD2 and RD2 return RF current through the VDD pin, with no on-chip decoupling and an ideal supply in every bench.
+     - Not simulated, because the LNA is not built. The LNA gets a damped VDD-to-VSS decoupling array in schematic, layout and area budget, and the sp, noise and supply benches also run with a stated supply-feed inductance against the same limits.
+     - the sp, noise and supply benches
+     - not built, listed under the supply bench's pending row
+
+Checks that the plan gives to the project
+-----------------------------------------
+
+The plan asks for own checks of LU.b and of wide-line spacing. The drc of ``signoff run`` already runs the kit's LU.b, M1.e, M1.f and M2.e to M5.f rules, as its KLayout logs of the m1 array run show, so an own copy of those checks would repeat a sign-off check. Their pending rows stay until the plan is settled.

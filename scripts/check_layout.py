@@ -1,0 +1,141 @@
+import argparse
+import os
+import sys
+
+import klayout.db as db
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+METAL1 = (8, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+
+
+class CheckError(Exception):
+    """The check cannot run on this input."""
+
+
+def um(layout, box):
+    dbox = box.to_dtype(layout.dbu)
+    return f"({dbox.left:.3f}, {dbox.bottom:.3f}; {dbox.right:.3f}, {dbox.top:.3f}) um"
+
+
+def read_top(path, cell_name):
+    if not os.path.isfile(path):
+        raise CheckError(f"no GDS at {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise CheckError(f"{path} is not a readable GDS: {error}") from error
+    if cell_name:
+        if not layout.has_cell(cell_name):
+            raise CheckError(f"{path} has no cell {cell_name}")
+        top = layout.cell(cell_name)
+    else:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise CheckError(f"{path} has {len(tops)} top cells, so name one with --cell")
+        top = tops[0]
+    return layout, top
+
+
+def flat(layout, top, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    region = db.Region(top.begin_shapes_rec(index))
+    region.merge()
+    return region
+
+
+def outline(polygon):
+    """The polygon with its holes filled."""
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
+def centre_line(polygon):
+    """A thin loop along the middle of a ring drawn as polygon, open or closed."""
+    width = polygon.area() / (polygon.perimeter() / 2)
+    box = polygon.bbox()
+    outer = box.enlarged(-round(width / 2) + 5, -round(width / 2) + 5)
+    inner = box.enlarged(-round(width / 2) - 5, -round(width / 2) - 5)
+    return db.Region(outer) - db.Region(inner)
+
+
+# GUARD RING
+def check_guard_ring(layout, top):
+    """Every NMOS gate lies inside a closed loop of p+ Activ and inside a closed
+    loop of Metal1 that touches that Activ loop."""
+    nwell = flat(layout, top, NWELL)
+    activ = flat(layout, top, ACTIV)
+    psd = flat(layout, top, PSD)
+    gates = (activ & flat(layout, top, GATPOLY)) - psd - nwell
+    ptap = (activ & psd) - nwell
+    metal1 = flat(layout, top, METAL1)
+    if gates.is_empty():
+        raise CheckError(f"{top.name} holds no NMOS gate, so there is no array to check")
+
+    failures = []
+    for gate in gates.each():
+        gate_region = db.Region(gate)
+        enclosed = False
+        for ring in ptap.each():
+            if not (gate_region - outline(ring)).is_empty():
+                continue
+            ring_metal = metal1.interacting(db.Region(ring))
+            for metal in ring_metal.each():
+                if (gate_region - outline(metal)).is_empty():
+                    enclosed = True
+                    break
+            if enclosed:
+                break
+        if not enclosed:
+            failures.append(gate)
+
+    messages = []
+    if failures:
+        unenclosed = db.Region(failures)
+        messages.append(f"guard_ring: {unenclosed.count()} NMOS gate(s) not enclosed by a closed ptap "
+                        f"and Metal1 ring, within {um(layout, unenclosed.bbox())}")
+        for ring in ptap.each():
+            if ring.bbox() + unenclosed.bbox() != ring.bbox():
+                continue
+            line = centre_line(ring)
+            for layer_name, shapes in (("ptap Activ", ptap), ("Metal1", metal1)):
+                for gap in (line - shapes).each():
+                    messages.append(f"guard_ring: the {layer_name} of the ring around them is open near "
+                                    f"{um(layout, gap.bbox())}")
+    rings = sum(1 for polygon in ptap.each() if polygon.holes() > 0)
+    summary = f"guard_ring: {gates.count()} NMOS gate(s), {rings} closed ptap ring(s)"
+    return messages, summary
+
+
+CHECKS = {"guard_ring": check_guard_ring}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Own layout checks on a GDS.")
+    parser.add_argument("gds")
+    parser.add_argument("--cell", help="top cell, when the GDS has more than one")
+    parser.add_argument("--check", action="append", choices=sorted(CHECKS),
+                        help="a check to run, default every check")
+    args = parser.parse_args(argv)
+
+    try:
+        layout, top = read_top(args.gds, args.cell)
+        failed = False
+        for name in args.check or sorted(CHECKS):
+            messages, summary = CHECKS[name](layout, top)
+            for message in messages:
+                print(f"FAIL {message}")
+            print(f"{'FAIL' if messages else 'pass'} {summary} in {top.name}")
+            failed = failed or bool(messages)
+    except CheckError as error:
+        print(f"FAIL check_layout: {error}")
+        return 2
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

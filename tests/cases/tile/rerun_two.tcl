@@ -1,0 +1,2 @@
+cell tcase_rerun
+m1 {fingers 2}
