@@ -151,4 +151,6 @@ These cases were found by reading the plan. Cases S1 and S4 were probed with the
 Checks that the plan gives to the project
 -----------------------------------------
 
-The plan asks for own checks of LU.b and of wide-line spacing. The drc of ``signoff run`` already runs the kit's LU.b, M1.e, M1.f and M2.e to M5.f rules, as its KLayout logs of the m1 array run show, so an own copy of those checks would repeat a sign-off check. Their pending rows stay until the plan is settled.
+The plan asks for own checks of LU.b and of wide-line spacing. The drc of ``signoff run`` already runs the kit's LU.b, M1.e, M1.f, M2.e to M5.f and TM2.bR rules, as its KLayout logs of the m1 array run show, so an own copy of those checks would repeat a sign-off check. They are not written, and their pending rows say why.
+
+The guard ring closure check is written, because no sign-off check can see an open ring that is still one VSS net. Its fault entry guard_ring_cut first passed with the ring open, because the tile script loaded the earlier layout of the same cell from the copied build folder and drew over it. The tile script now removes an earlier layout before it draws, and the test tile-rerun holds that.

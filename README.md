@@ -22,7 +22,7 @@ make         # every layout and netlist, in build/
 make test    # the project's tests, ending with a line "N passed, N failed"
 ```
 
-`make drc` and `make lvs` run those groups of the sign-off alone while a layout is being worked on.
+`make check` runs the own layout checks of `scripts/check_layout.py` on every array, and `make test` runs them too. `make drc` and `make lvs` run those groups of the sign-off alone while a layout is being worked on.
 
 ## Sign-off
 
@@ -65,3 +65,11 @@ The sizes file is a Tcl dict in the form that the sizer will write, for example 
 - The straps are 5.35 um of Metal2, which carries 10.7 mA at the kit's 2 mA/um against a stack current of about 6 mA.
 - The gate bar is 1.3 um of Metal1 over the whole row. In the netlist that `signoff run signoff/lna.toml` extracts with parasitics = "rc", G reaches the gates of m1_array through 3.9 ohm.
 - ptap_ring_side (2 um long) and ptap_ring_corner close a ring of p+ Activ, contacts and Metal1 around the array. The ring is sized up to whole sides.
+
+## Own layout checks
+
+`scripts/check_layout.py` (KLayout Python, run with `$PYTHON_EXE`) makes the checks that the kit's DRC deck does not. It exits 1 on a violation and prints its place, and 2 when the input cannot be checked (no GDS, an unreadable one, a missing cell, or no NMOS gate at all).
+
+- guard_ring: every NMOS gate lies inside a closed loop of p+ Activ and inside a closed loop of Metal1 that touches it. An open ring is reported near its gap.
+
+The fault entry guard_ring_cut in signoff/lna.toml leaves one side piece out of every ring (tests/faults/guard_ring_cut.patch), and `signoff run` requires `make check` to catch it. Neither drc nor lvs can, because the open ring is still one VSS net.
