@@ -106,7 +106,7 @@ Timed CI runs
      - wall time on two cores
    * - m1_array_small and m1_array through signoff
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main, HOME an empty folder
-     - RUN_TIME_PLACEHOLDER
+     - 26 s (make, make test with 39 tests, and signoff run with one fault entry)
 
 Second reading of the plan
 --------------------------
