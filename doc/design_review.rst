@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and a second reading of it raised five more cases. This table keeps every finding with the test or run that must cover it and the state that the project has reached. A finding is open until that test or run exists and passes.
+The first design review of the plan came before any design work, and a second reading of it raised five more cases. This table keeps every finding with the test or run that must cover it and the state that the project has reached. A finding is open until that test or run exists and passes.
 
 First review
 ------------
