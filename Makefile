@@ -20,7 +20,7 @@ $(ARRAY_GDS): build/%.gds: layout/$$(notdir $$*).sizes.tcl scripts/tile.tcl $(LE
 	$(MAGIC) scripts/tile.tcl $< > build/$(notdir $*).tile.log 2>&1 || { cat build/$(notdir $*).tile.log; exit 1; }
 
 check: arrays
-	$(foreach cell,$(ARRAYS),$(PYTHON_EXE) scripts/check_layout.py build/$(cell)/$(cell).gds &&) true
+	for cell in $(ARRAYS); do $(PYTHON_EXE) scripts/check_layout.py build/$$cell/$$cell.gds || exit 1; done
 
 test: all check
 	tclsh tests/all.tcl

@@ -14,6 +14,23 @@ set scratch [file join $root build tests]
 file delete -force $scratch
 file mkdir $scratch
 
+# Runs a command and returns its exit status and output. Output on stderr
+# alone is not a failure, and a command that cannot start gives -1.
+proc run_status {args} {
+    set code [catch {exec {*}$args < /dev/null} output options]
+    if {!$code} {
+        return [list 0 $output]
+    }
+    set error_code [dict get $options -errorcode]
+    if {[lindex $error_code 0] eq "NONE"} {
+        return [list 0 $output]
+    }
+    if {[lindex $error_code 0] eq "CHILDSTATUS"} {
+        return [list [lindex $error_code end] $output]
+    }
+    return [list -1 $output]
+}
+
 # RUN EVERY FILE IN ONE INTERPRETER
 # The counts are summed here, so the files' own cleanup calls do nothing.
 proc ::tcltest::cleanupTests {args} {}

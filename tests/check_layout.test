@@ -11,16 +11,7 @@ exec $python [file join $test_dir cases guard_ring make_cases.py] $ring_cases
 
 proc check_layout {gds args} {
     global python root
-    set code [catch {
-        exec $python [file join $root scripts check_layout.py] $gds {*}$args
-    } output options]
-    set status 0
-    if {$code && [lindex [dict get $options -errorcode] 0] eq "CHILDSTATUS"} {
-        set status [lindex [dict get $options -errorcode] end]
-    } elseif {$code} {
-        set status -1
-    }
-    return [list $status $output]
+    run_status $python [file join $root scripts check_layout.py] $gds {*}$args
 }
 
 proc ring_case {name args} {

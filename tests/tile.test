@@ -5,19 +5,7 @@ set tile_cases [file join $test_dir cases tile]
 
 proc magic_run {script args} {
     global magicrc root
-    set code [catch {
-        exec magic -dnull -noconsole -rcfile $magicrc [file join $root $script] {*}$args < /dev/null
-    } output options]
-    if {$code} {
-        set status [lindex [dict get $options -errorcode] end]
-        if {[lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
-            # output on stderr alone with exit 0
-            set status 0
-        }
-    } else {
-        set status 0
-    }
-    return [list $status $output]
+    run_status magic -dnull -noconsole -rcfile $magicrc [file join $root $script] {*}$args
 }
 
 proc tile_case {name} {
@@ -142,7 +130,6 @@ foreach {cell count} {m1_array_small 8 m1_array 120} {
 
 # REBUILD
 test tile-rerun "a second run over an earlier layout of the same cell replaces it" -body {
-    global tile_cases scratch
     set out_dir [file join $scratch tile rerun]
     foreach name {rerun_four rerun_two} {
         magic_run scripts/tile.tcl [file join $tile_cases $name.tcl] $out_dir
