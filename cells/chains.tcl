@@ -1,0 +1,53 @@
+#!/usr/bin/env tclsh
+# Types out the rppd chains of cells/bias.spice below its marker line.
+
+set chains {
+    r1_chain   {1 40}
+    r2_chain   {1 100}
+    rref_chain {1 33}
+    rtop_chain {2 3}
+    rld1_chain {2 1}
+    rls1_chain {5 1}
+    rf_chain   {1 20}
+}
+set marker "* RPPD CHAINS, written by cells/chains.tcl from here on"
+
+proc chain_text {name strings each} {
+    set lines [list ".subckt $name plus minus sub"]
+    set unit 0
+    for {set string 0} {$string < $strings} {incr string} {
+        set nodes [list plus]
+        for {set i 1} {$i < $each} {incr i} {
+            lappend nodes [expr {$strings > 1 ? "s${string}n$i" : "n$i"}]
+        }
+        lappend nodes minus
+        for {set i 0} {$i < $each} {incr i} {
+            incr unit
+            lappend lines "x$unit [lindex $nodes $i] [lindex $nodes [expr {$i + 1}]] sub rppd_unit"
+        }
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+set path [file join [file dirname [info script]] bias.spice]
+set channel [open $path r]
+set text [read $channel]
+close $channel
+set at [string first $marker $text]
+if {$at < 0} {
+    puts stderr "chains: no marker line in $path"
+    exit 2
+}
+
+set parts [list [string range $text 0 [expr {$at + [string length $marker] - 1}]]]
+lappend parts ".subckt rppd_unit plus minus sub\nxbody plus minus sub rppd w=1u l=2u b=0\n.ends rppd_unit"
+dict for {name shape} $chains {
+    lappend parts [chain_text $name {*}$shape]
+}
+set temporary $path.new
+set channel [open $temporary w]
+puts -nonewline $channel [join $parts \n\n]
+puts $channel ""
+close $channel
+file rename -force $temporary $path

@@ -1,0 +1,12 @@
+* a figure that is infinite
+xdut RFIN RFOUT VDD VSS lna
+vsupply VDD 0 {vdd}
+vground VSS 0 0
+rin RFIN VSS 50
+rout RFOUT VSS 50
+
+.control
+op
+echo "x = inf"
+.endc
+.end

@@ -1,0 +1,3 @@
+.subckt lna RFIN RFOUT VDD VSS
+rtop VDD d1 500
+rmiddle d1 s1 400

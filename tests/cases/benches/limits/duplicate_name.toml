@@ -1,0 +1,11 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "tt"
+process = "ff"
+vdd = 1.26
+temp = 85

@@ -1,0 +1,3 @@
+[[spec]]
+name = "pdc"
+max = 10

@@ -1,0 +1,12 @@
+* a deck that sets a temperature just off the corner
+xdut RFIN RFOUT VDD VSS lna
+vsupply VDD 0 {vdd}
+vground VSS 0 0
+rin RFIN VSS 50
+rout RFOUT VSS 50
+.temp 27.02
+.control
+op
+echo "x = 1"
+.endc
+.end

@@ -1,0 +1,11 @@
+* an analysis that prints no figure
+xdut RFIN RFOUT VDD VSS lna
+vsupply VDD 0 {vdd}
+vground VSS 0 0
+rin RFIN VSS 50
+rout RFOUT VSS 50
+
+.control
+op
+.endc
+.end
