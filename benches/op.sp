@@ -6,6 +6,10 @@ rin RFIN VSS 50
 rout RFOUT VSS 50
 vground VSS 0 0
 
+* The long rppd chains can leave the first Newton step singular. 1e15 ohm from
+* every node to ground lets the operating point converge without gmin stepping.
+.option rshunt=1e15
+
 .control
 op
 let pdc_mw = -v(supply) * i(vsupply) * 1000

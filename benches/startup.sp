@@ -9,6 +9,10 @@ rout RFOUT VSS 50
 * WANTED STATE FOR THE OPERATING POINT
 .nodeset v(xdut.xbias.ref_pg)={vdd-0.55} v(xdut.xbias.ref_a)=0.2 v(xdut.xbias.ref_b)=0.2 v(xdut.xbias.srv_g)=0.65
 
+* The long rppd chains can leave the first Newton step singular. 1e15 ohm from
+* every node to ground lets the operating point converge without gmin stepping.
+.option rshunt=1e15
+
 .param settle=20u
 .csparam ramp_s={ramp}
 .csparam settle_s={settle}

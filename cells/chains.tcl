@@ -30,7 +30,19 @@ proc chain_text {name strings each} {
     return [join $lines \n]
 }
 
+# A study may write a variant elsewhere, with other series counts.
 set path [file join [file dirname [info script]] bias.spice]
+set out_path $path
+if {[llength $argv] > 0} {
+    set out_path [lindex $argv 0]
+    foreach setting [lrange $argv 1 end] {
+        if {![regexp {^(r1_chain|r2_chain|rref_chain)=([1-9][0-9]*)$} $setting -> name count]} {
+            puts stderr "chains: '$setting' is not r1_chain, r2_chain or rref_chain=COUNT"
+            exit 2
+        }
+        dict set chains $name [list 1 $count]
+    }
+}
 set channel [open $path r]
 set text [read $channel]
 close $channel
@@ -45,9 +57,9 @@ lappend parts ".subckt rppd_unit plus minus sub\nxbody plus minus sub rppd w=1u 
 dict for {name shape} $chains {
     lappend parts [chain_text $name {*}$shape]
 }
-set temporary $path.new
+set temporary $out_path.new
 set channel [open $temporary w]
 puts -nonewline $channel [join $parts \n\n]
 puts $channel ""
 close $channel
-file rename -force $temporary $path
+file rename -force $temporary $out_path

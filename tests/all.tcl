@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set test_dir [file dirname [file normalize [info script]]]
 set root [file dirname $test_dir]
-configure -testdir $test_dir -singleproc 1 -verbose {body error}
+configure -testdir $test_dir -singleproc 1 -verbose {body error pass}
 
 set env(PDK) ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} {
@@ -31,18 +31,65 @@ proc run_status {args} {
     return [list -1 $output]
 }
 
+# LISTED MISSES
+# A test named in tests/misses.txt fails for a reason written there. Its
+# failure is printed but does not fail the run, and a listed test that passes
+# does, so the list stays true.
+set misses [dict create]
+set channel [open [file join $test_dir misses.txt] r]
+foreach line [split [read $channel] \n] {
+    if {[string trim $line] eq "" || [string match #* $line]} {
+        continue
+    }
+    if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
+        puts "tests/misses.txt: no reason given in '$line'"
+        exit 1
+    }
+    if {[dict exists $misses $name]} {
+        puts "tests/misses.txt: '$name' is listed twice"
+        exit 1
+    }
+    dict set misses $name $reason
+}
+close $channel
+
 # RUN EVERY FILE IN ONE INTERPRETER
 # The counts are summed here, so the files' own cleanup calls do nothing.
+set report_path [file join $scratch tcltest.out]
+configure -outfile $report_path
 proc ::tcltest::cleanupTests {args} {}
 foreach file [lsort [glob -directory $test_dir *.test]] {
     source $file
 }
+flush [outputChannel]
+set channel [open $report_path r]
+set report [read $channel]
+close $channel
+puts -nonewline $report
 
 # A skipped test is a test that did not run, so it counts as failed.
+# tcltest writes '==== NAME DESCRIPTION FAILED' and '++++ NAME PASSED'.
+set failed_names [regexp -all -inline -line {^==== (\S+) .*FAILED$} $report]
+set failed_names [lmap {- name} $failed_names {set name}]
+set passed_names [regexp -all -inline -line {^\+\+\+\+ (\S+) PASSED$} $report]
+set passed_names [lmap {- name} $passed_names {set name}]
 set passed $::tcltest::numTests(Passed)
 set failed [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped)}]
 if {$::tcltest::numTests(Skipped) > 0} {
     puts "skipped, and so failed: $::tcltest::skippedBecause"
+}
+dict for {name reason} $misses {
+    if {$name in $failed_names} {
+        puts "listed miss: $name ($reason)"
+        incr failed -1
+    } elseif {$name in $passed_names} {
+        puts "listed miss that passed, so failed: $name"
+        incr failed
+        incr passed -1
+    } else {
+        puts "listed miss that names no test that ran, so failed: $name"
+        incr failed
+    }
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

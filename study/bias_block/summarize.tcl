@@ -1,0 +1,496 @@
+set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+set name_pattern {^[A-Za-z_][A-Za-z0-9_]*$}
+set keys {run process res temp vdd istack_ma ibias_ma vds1_mv vds_mb1_mv vdss1_mv vg_mb1_mv seed}
+set processes {tt ss ff}
+set resistors {typ wcs bcs}
+set locked {
+    tt      {tt typ 27 1.2}
+    ss_hot  {ss wcs 85 1.14}
+    ff_cold {ff bcs -40 1.26}
+    ff_hot  {ff bcs 85 1.26}
+}
+set usage "usage: tclsh study/bias_block/summarize.tcl spread RESULTS\
+| mismatch RESULTS | table RESULTS OUT"
+
+# A difference of two decimal inputs that is at a limit on paper can land
+# an ulp past it in binary, so inclusive limits allow this much.
+set slack 1e-9
+
+proc refuse {message} {
+    puts stderr "summarize: $message"
+    exit 2
+}
+
+proc decimal {text} {
+    global number_pattern
+    if {![regexp $number_pattern $text] || [scan $text %g value] != 1} {
+        return ""
+    }
+    if {$value != $value || abs($value) > 1.7976931348623157e308} {
+        return ""
+    }
+    return $value
+}
+
+# Integers bare, others in the shortest form that reads back the same
+proc plain {value} {
+    if {$value == 0} {
+        return 0
+    }
+    if {$value == floor($value) && abs($value) < 1e15} {
+        return [format %.0f $value]
+    }
+    return [expr {double($value)}]
+}
+
+proc fields {run args} {
+    lmap key $args {dict get $run $key}
+}
+
+proc point {run} {
+    join [list [dict get $run process] [dict get $run res] \
+        [plain [dict get $run temp]] [plain [dict get $run vdd]]] /
+}
+
+proc corner_name {run} {
+    global locked
+    foreach {name axes} $locked {
+        lassign $axes process res temp vdd
+        if {[dict get $run process] eq $process && [dict get $run res] eq $res
+                && [dict get $run temp] == $temp && [dict get $run vdd] == $vdd} {
+            return $name
+        }
+    }
+    return ""
+}
+
+# READING
+proc read_value {key text where} {
+    global name_pattern processes resistors
+    switch -- $key {
+        run {
+            if {![regexp $name_pattern $text]} {
+                refuse "$where: run '$text' is not a plain identifier"
+            }
+            return $text
+        }
+        process - res {
+            set allowed [expr {$key eq "process" ? $processes : $resistors}]
+            if {$text ni $allowed} {
+                refuse "$where: $key '$text' is not one of [join $allowed {, }]"
+            }
+            return $text
+        }
+        seed {
+            if {![regexp {^(0|[1-9][0-9]{0,9})$} $text] || $text > 2147483647} {
+                refuse "$where: seed '$text' is not an integer from 0 to 2147483647"
+            }
+            return $text
+        }
+    }
+    set value [decimal $text]
+    if {$value eq ""} {
+        refuse "$where: $key '$text' is not a finite decimal number"
+    }
+    set ranges {
+        temp      {$value >= -55 && $value <= 150} {-55 C to 150 C}
+        vdd       {$value > 0 && $value <= 2}      {above 0 V, up to 2 V}
+        istack_ma {$value > 0}                     {above 0 mA}
+        ibias_ma  {$value >= 0}                    {0 mA or more}
+    }
+    foreach {name test range} $ranges {
+        if {$name eq $key && ![expr $test]} {
+            refuse "$where: $key $text is out of range ($range)"
+        }
+    }
+    return $value
+}
+
+proc read_results {path} {
+    global keys
+    if {![file isfile $path] || ![file readable $path]} {
+        refuse "no results file at $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set runs {}
+    set run_lines [dict create]
+    set point_runs [dict create]
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^\s*(#.*)?$} $line]} {
+            continue
+        }
+        set where "$path:$number"
+        set run [dict create line $number]
+        foreach pair [regexp -all -inline {\S+} $line] {
+            if {![regexp {^([^=]+)=(.*)$} $pair -> key text]} {
+                refuse "$where: '$pair' is not key=value"
+            }
+            if {$key ni $keys} {
+                refuse "$where: unknown key $key"
+            }
+            if {[dict exists $run $key]} {
+                refuse "$where: key $key is given twice"
+            }
+            dict set run $key [read_value $key $text $where]
+        }
+        foreach key $keys {
+            if {![dict exists $run $key]} {
+                refuse "$where: key $key is missing"
+            }
+        }
+
+        # The run script ends every line, so a last line without one was cut.
+        if {$number == [llength $lines]} {
+            refuse "$where: the last line has no end of line, so the file was cut"
+        }
+
+        set name [dict get $run run]
+        if {[dict exists $run_lines $name]} {
+            refuse "$where: run $name is given twice, first on line [dict get $run_lines $name]"
+        }
+        dict set run_lines $name $number
+        set key "[point $run] seed [dict get $run seed]"
+        if {[dict exists $point_runs $key]} {
+            set other [dict get $point_runs $key]
+            refuse "$where: run $name has the point and seed of run $other on line\
+                [dict get $run_lines $other] ([point $run], seed [dict get $run seed])"
+        }
+        dict set point_runs $key $name
+        lappend runs $run
+    }
+    if {[llength $runs] == 0} {
+        refuse "$path has no run line"
+    }
+    return $runs
+}
+
+proc compare_runs {a b} {
+    global processes resistors
+    foreach {key order} [list process $processes res $resistors] {
+        set difference [expr {[lsearch $order [dict get $a $key]] - [lsearch $order [dict get $b $key]]}]
+        if {$difference} {
+            return $difference
+        }
+    }
+    foreach key {temp vdd} {
+        if {[dict get $a $key] != [dict get $b $key]} {
+            return [expr {[dict get $a $key] < [dict get $b $key] ? -1 : 1}]
+        }
+    }
+    return 0
+}
+
+proc corner_runs {path runs} {
+    set found {}
+    foreach run $runs {
+        if {[dict get $run seed] == 0} {
+            lappend found $run
+        }
+    }
+    if {[llength $found] == 0} {
+        refuse "$path has no run with seed=0"
+    }
+    lsort -command compare_runs $found
+}
+
+# SPREAD
+# Returns the highest run at 1.26 V and the lowest at 1.14 V, or a reason.
+proc spread_ends {runs} {
+    set highest ""
+    set lowest ""
+    foreach run $runs {
+        set current [dict get $run istack_ma]
+        if {[dict get $run vdd] == 1.26
+                && ($highest eq "" || $current > [dict get $highest istack_ma])} {
+            set highest $run
+        }
+        if {[dict get $run vdd] == 1.14
+                && ($lowest eq "" || $current < [dict get $lowest istack_ma])} {
+            set lowest $run
+        }
+    }
+    foreach {run vdd} [list $highest 1.26 $lowest 1.14] {
+        if {$run eq ""} {
+            return [list error "no run with seed=0 at $vdd V"]
+        }
+    }
+    list ok $highest $lowest
+}
+
+proc ma {value} {
+    format %.3f $value
+}
+
+proc mv {value} {
+    format %.1f $value
+}
+
+proc print_table {runs} {
+    puts "| run | process | res | temp (C) | vdd (V) | stack (mA) | bias (mA) | VDS1 (mV)\
+        | VDS(MB1) (mV) | VDS(MB1) - VDS1 (mV) | VDS1 - vdss1 (mV) | gate MB1 (mV) | corner |"
+    puts "|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"
+    foreach run $runs {
+        lassign [fields $run run process res temp vdd istack_ma ibias_ma vds1_mv vds_mb1_mv \
+            vdss1_mv vg_mb1_mv] name process res temp vdd stack bias vds1 vds_mb1 vdss1 gate
+        set cells [list $name $process $res [plain $temp] [plain $vdd] [ma $stack] [ma $bias] \
+            [mv $vds1] [mv $vds_mb1] [mv [expr {$vds_mb1 - $vds1}]] [mv [expr {$vds1 - $vdss1}]] \
+            [mv $gate] [corner_name $run]]
+        puts "| [join $cells { | }] |"
+    }
+}
+
+# Walks from the lowest run to the highest, one axis at a time, and
+# prints the ratio of each step. Returns 0 when a point is missing.
+proc print_split {runs lowest highest} {
+    set by_point [dict create]
+    foreach run $runs {
+        dict set by_point [point $run] $run
+    }
+    set from $lowest
+    set product 1.0
+    set lines {}
+    foreach axis {res process temp vdd} {
+        set step $from
+        dict set step $axis [dict get $highest $axis]
+        if {![dict exists $by_point [point $step]]} {
+            puts "fail split: no run at [point $step], the step in $axis from\
+                [dict get $from run] on the way from [dict get $lowest run] to [dict get $highest run]"
+            return 0
+        }
+        set to [dict get $by_point [point $step]]
+        set part [expr {[dict get $to istack_ma] / [dict get $from istack_ma]}]
+        set product [expr {$product * $part}]
+        lappend lines [format "part %s = %.3f (%s, %s mA, to %s, %s mA)" $axis $part \
+            [dict get $from run] [ma [dict get $from istack_ma]] \
+            [dict get $to run] [ma [dict get $to istack_ma]]]
+        set from $to
+    }
+    puts [join $lines \n]
+    puts [format "product of the parts = %.3f" $product]
+    return 1
+}
+
+proc check {name passed text} {
+    puts "[expr {$passed ? "pass" : "fail"}] $name: $text"
+    return $passed
+}
+
+proc spread {path} {
+    global slack
+    set runs [corner_runs $path [read_results $path]]
+    set passed 1
+
+    print_table $runs
+    puts ""
+
+    # S AND ITS PARTS
+    set ends [spread_ends $runs]
+    if {[lindex $ends 0] eq "error"} {
+        puts "fail s: [lindex $ends 1]"
+        set passed 0
+    } else {
+        lassign $ends - highest lowest
+        set s [expr {[dict get $highest istack_ma] / [dict get $lowest istack_ma]}]
+        puts [format "s = %.3f (highest stack current at 1.26 V, %s, %s mA, over lowest at 1.14 V, %s, %s mA)" \
+            $s [dict get $highest run] [ma [dict get $highest istack_ma]] \
+            [dict get $lowest run] [ma [dict get $lowest istack_ma]]]
+        if {![print_split $runs $lowest $highest]} {
+            set passed 0
+        }
+        if {$s <= 1.25 + $slack} {
+            puts "target s <= 1.25: met"
+        } else {
+            puts [format "target s <= 1.25: missed by %.3f" [expr {$s - 1.25}]]
+        }
+    }
+    puts ""
+
+    # CHECKS
+    set worst ""
+    set least ""
+    foreach run $runs {
+        set copy [expr {abs([dict get $run vds_mb1_mv] - [dict get $run vds1_mv])}]
+        if {$worst eq "" || $copy > [lindex $worst 0]} {
+            set worst [list $copy [dict get $run run]]
+        }
+        set margin [expr {[dict get $run vds1_mv] - [dict get $run vdss1_mv]}]
+        if {$least eq "" || $margin < [lindex $least 0]} {
+            set least [list $margin [dict get $run run]]
+        }
+    }
+    lassign $worst copy name
+    set passed [expr {[check vds_copy [expr {$copy <= 20 + $slack}] [format \
+        "worst |VDS(MB1) - VDS1| = %.2f mV in run %s, limit 20 mV" $copy $name]] && $passed}]
+    lassign $least margin name
+    set passed [expr {[check vds_margin [expr {$margin >= 100 - $slack}] [format \
+        "least VDS1 - vdss1 = %.2f mV in run %s, limit 100 mV" $margin $name]] && $passed}]
+
+    set groups [dict create]
+    foreach run $runs {
+        set temp [dict get $run temp]
+        if {$temp == -40 || $temp == 85} {
+            set group [join [list [dict get $run process] [dict get $run res] [plain [dict get $run vdd]]] /]
+            dict set groups $group [expr {$temp == -40 ? "cold" : "hot"}] $run
+        }
+    }
+    set worst ""
+    dict for {group ends} $groups {
+        if {![dict exists $ends cold] || ![dict exists $ends hot]} {
+            continue
+        }
+        set cold [dict get $ends cold]
+        set hot [dict get $ends hot]
+        set drift [expr {abs([dict get $cold istack_ma] / [dict get $hot istack_ma] - 1)}]
+        if {$worst eq "" || $drift > [lindex $worst 0]} {
+            set worst [list $drift $group $cold $hot]
+        }
+    }
+    if {$worst eq ""} {
+        set passed [check cold_hot 0 "no process, res and vdd with runs at both -40 C and 85 C"]
+    } else {
+        lassign $worst drift group cold hot
+        set passed [expr {[check cold_hot [expr {$drift <= 0.05 + $slack}] [format \
+            "worst |I(-40)/I(85) - 1| = %.2f%% at %s V (%s, %s mA, over %s, %s mA), limit 5%%" \
+            [expr {$drift * 100}] $group [dict get $cold run] [ma [dict get $cold istack_ma]] \
+            [dict get $hot run] [ma [dict get $hot istack_ma]]]] && $passed}]
+    }
+
+    set hot ""
+    foreach run $runs {
+        if {[corner_name $run] eq "ff_hot"} {
+            set hot $run
+        }
+    }
+    if {$hot eq ""} {
+        set passed [check bias_current 0 "no ff_hot run (ff/bcs/85/1.26) with seed=0"]
+    } else {
+        set current [dict get $hot ibias_ma]
+        set passed [expr {[check bias_current [expr {$current <= 0.25 + $slack}] [format \
+            "bias current at ff_hot = %.4f mA in run %s, limit 0.25 mA" $current [dict get $hot run]]] \
+            && $passed}]
+    }
+    exit [expr {!$passed}]
+}
+
+# MISMATCH
+proc mismatch {path} {
+    set samples {}
+    foreach run [read_results $path] {
+        if {[dict get $run seed] == 0} {
+            continue
+        }
+        if {[llength $samples] && [point $run] ne [point [lindex $samples 0]]} {
+            set first [lindex $samples 0]
+            refuse "$path:[dict get $run line]: sample [dict get $run run] is at [point $run],\
+                not at [point $first] as sample [dict get $first run] of line [dict get $first line]"
+        }
+        lappend samples $run
+    }
+    set count [llength $samples]
+    if {$count < 2} {
+        refuse "$path has $count mismatch sample(s) (seed >= 1), and a spread needs at least 2"
+    }
+    set samples [lsort -command {apply {{a b} {
+        expr {[dict get $a seed] - [dict get $b seed]}}}} $samples]
+
+    set sum 0.0
+    set lowest [lindex $samples 0]
+    set highest $lowest
+    foreach run $samples {
+        set current [dict get $run istack_ma]
+        set sum [expr {$sum + $current}]
+        if {$current < [dict get $lowest istack_ma]} {
+            set lowest $run
+        }
+        if {$current > [dict get $highest istack_ma]} {
+            set highest $run
+        }
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach run $samples {
+        set squares [expr {$squares + ([dict get $run istack_ma] - $mean) ** 2}]
+    }
+    set sigma [expr {sqrt($squares / ($count - 1))}]
+
+    puts "samples = $count"
+    puts [format "mean_ma = %.4f" $mean]
+    puts [format "sigma_over_mean = %.5f" [expr {$sigma / $mean}]]
+    foreach {name run} [list min_ma $lowest max_ma $highest] {
+        puts [format "%s = %.4f (seed %s)" $name [dict get $run istack_ma] [dict get $run seed]]
+    }
+    exit 0
+}
+
+# TABLE
+proc table {path out} {
+    set runs [corner_runs $path [read_results $path]]
+
+    set design ""
+    foreach run $runs {
+        if {[corner_name $run] eq "tt"} {
+            set design $run
+        }
+    }
+    if {$design eq ""} {
+        puts stderr "summarize: $path has no run with seed=0 at tt/typ/27/1.2, the design point"
+        exit 1
+    }
+    set ends [spread_ends $runs]
+    if {[lindex $ends 0] eq "error"} {
+        puts stderr "summarize: $path: [lindex $ends 1], so s cannot be formed"
+        exit 1
+    }
+    lassign $ends - highest lowest
+    set s [expr {[dict get $highest istack_ma] / [dict get $lowest istack_ma]}]
+
+    set design_ma [dict get $design istack_ma]
+    set lines [list "# Generated by study/bias_block/summarize.tcl from $path; do not edit." \
+        [list design_ma [plain $design_ma]] "runs \{"]
+    foreach run $runs {
+        lassign [fields $run run process res temp vdd istack_ma ibias_ma] name process res temp vdd stack bias
+        set entry [list process $process res $res temp [plain $temp] vdd [plain $vdd] \
+            stack_ratio [format %.4f [expr {$stack / $design_ma}]] bias_ma [plain $bias]]
+        lappend lines "    [list $name $entry]"
+    }
+    lappend lines "\}" [list spread [format %.3f $s]]
+
+    # WRITE
+    set temporary "$out.[pid].tmp"
+    if {[catch {
+        set channel [open $temporary w]
+        puts $channel [join $lines \n]
+        close $channel
+        file rename -force $temporary $out
+    } message]} {
+        catch {close $channel}
+        file delete -force $temporary
+        refuse "cannot write $out: $message"
+    }
+    exit 0
+}
+
+# COMMAND
+lassign $argv command path out
+switch -- $command {
+    spread - mismatch {
+        if {[llength $argv] != 2} {
+            refuse $usage
+        }
+        $command $path
+    }
+    table {
+        if {[llength $argv] != 3} {
+            refuse $usage
+        }
+        table $path $out
+    }
+    default {
+        refuse $usage
+    }
+}
