@@ -8,8 +8,8 @@
 * Branch A is N1 with R2A beside it, branch B is R1 into N2 (8 times N1) with
 * R2B beside it. The amplifier holds ref_a and ref_b equal, so both PMOS legs
 * see the same drain voltage and the current is dVGS/R1 + VGS/R2.
-xpa ref_a ref_pg VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=4
-xpb ref_b ref_pg VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=4
+xpa ref_a ref_pg VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=4
+xpb ref_b ref_pg VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=4
 xn1 ref_a ref_a VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m=1
 xn2 ref_c ref_c VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m=8
 xr1 ref_b ref_c VSS r1_chain
@@ -17,14 +17,14 @@ xr2a ref_a VSS VSS r2_chain
 xr2b ref_b VSS VSS r2_chain
 
 * REFERENCE AMPLIFIER
-xpt ref_tail ref_pg VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=2
+xpt ref_tail ref_pg VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=2
 xpia ref_la ref_a ref_tail VDD sg13_lv_pmos w=8u l=2u ng=1 m=2
 xpib ref_o1 ref_b ref_tail VDD sg13_lv_pmos w=8u l=2u ng=1 m=2
 xnla ref_la ref_la VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
 xnlb ref_o1 ref_la VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
 * N7 runs at the density of the loads, so the amplifier settles balanced
 xn7 ref_pg ref_o1 VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
-xpd ref_pg ref_pg VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=1
+xpd ref_pg ref_pg VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=1
 xcref ref_o1 VSS cap_cmim w=30u l=30u
 
 * START-UP
@@ -38,7 +38,7 @@ xninj ref_pg sup_x VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 
 * NMOS MIRROR FROM THE REFERENCE
 * stacked diodes, so that the cascoded sink under srv_ref copies at equal VDS
-xpm mir_c ref_pg VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=4
+xpm mir_c ref_pg VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=4
 xnmc mir_c mir_c mir_n VSS sg13_lv_nmos w=8u l=1u ng=1 m=4
 xnm mir_n mir_n VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=4
 
@@ -60,11 +60,11 @@ xrls1 srv_s1 VSS VSS rls1_chain
 xnst srv_tail mir_n VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=2
 * The inputs sit near VDD, so they run strongly inverted and the loads wide
 * to leave the pair some drain-source voltage.
-xnir srv_lr srv_ref srv_tail VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
-xnid srv_o1 srv_d2 srv_tail VSS sg13_lv_nmos w=4u l=4u ng=1 m=1
-xplr srv_lr srv_lr VDD VDD sg13_lv_pmos w=8u l=1u ng=1 m=1
-xplo srv_o1 srv_lr VDD VDD sg13_lv_pmos w=8u l=1u ng=1 m=1
-xp6 srv_g srv_o1 VDD VDD sg13_lv_pmos w=8u l=1u ng=1 m=2
+xnir srv_lr srv_ref srv_tail VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
+xnid srv_o1 srv_d2 srv_tail VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
+xplr srv_lr srv_lr VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1 m=1
+xplo srv_o1 srv_lr VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1 m=1
+xp6 srv_g srv_o1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1 m=2
 xn6 srv_g mir_n VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=2
 xcc srv_g srv_o1 cap_cmim w=10u l=10u
 
@@ -257,9 +257,7 @@ x27 n26 n27 sub rppd_unit
 x28 n27 n28 sub rppd_unit
 x29 n28 n29 sub rppd_unit
 x30 n29 n30 sub rppd_unit
-x31 n30 n31 sub rppd_unit
-x32 n31 n32 sub rppd_unit
-x33 n32 minus sub rppd_unit
+x31 n30 minus sub rppd_unit
 .ends rref_chain
 
 .subckt rtop_chain plus minus sub

@@ -4,7 +4,7 @@
 set chains {
     r1_chain   {1 40}
     r2_chain   {1 100}
-    rref_chain {1 33}
+    rref_chain {1 31}
     rtop_chain {2 3}
     rld1_chain {2 1}
     rls1_chain {5 1}

@@ -118,10 +118,10 @@ test bias-summary-target-met "s of exactly 1.25 meets the target" -body {
 
 test bias-summary-grid-checks "every check passes on the grid" -body {
     lassign [summarize spread $grid] status output
-    list $status {*}[lmap name {vds_copy vds_margin cold_hot bias_current} {
+    list $status {*}[lmap name {vds_copy vds_margin cold_hot saturation bias_current} {
         lindex [verdict $output $name] 0
     }]
-} -result {0 pass pass pass pass}
+} -result {0 pass pass pass pass pass}
 
 test bias-summary-grid-table "the table is sorted by process, res, temp and vdd, and marks the locked corners" -body {
     lassign [summarize spread $grid] status output
@@ -253,6 +253,27 @@ test bias-summary-bias-current-zero "no bias current at all is read and passes" 
     list $status [lindex [verdict $output bias_current] 0]
 } -result {0 pass}
 
+# SATURATION IN THE BIAS BLOCK
+foreach {name margin expected} {inside 0 pass past -0.1 fail} {
+    test bias-summary-saturation-$name "a least saturation margin of $margin mV gives $expected" -body {
+        lassign [summarize spread [variant grid saturation_$name \
+            [list ff_wcs_cold_low sat_mv $margin]]] status output
+        list $status [verdict $output saturation]
+    } -result [list [expr {$expected eq "fail"}] [format \
+        "%s saturation: least |VDS| - |vdss| in the bias block = %.2f mV in run ff_wcs_cold_low, limit 0 mV" \
+        $expected $margin]]
+}
+
+foreach {name edits least} {
+    first_less  {ss_wcs_hot_high sat_mv 12 ff_bcs_cold_low sat_mv 13} ss_wcs_hot_high
+    second_less {ss_wcs_hot_high sat_mv 13 ff_bcs_cold_low sat_mv 12} ff_bcs_cold_low
+} {
+    test bias-summary-saturation-$name "the least saturation margin is in $least" -body {
+        lassign [summarize spread [variant grid saturation_$name $edits]] status output
+        verdict $output saturation
+    } -result "pass saturation: least |VDS| - |vdss| in the bias block = 12.00 mV in run $least, limit 0 mV"
+}
+
 # S THAT CANNOT BE FORMED
 test bias-summary-split-missing "a missing point on the way from lowest to highest fails" -body {
     lassign [summarize spread [variant grid split_missing {} ff_bcs_hot_low]] status output
@@ -351,6 +372,8 @@ foreach {name pattern} {
     unknown_key    {*unknown_key.txt:2: unknown key voltage}
     repeated_key   {*repeated_key.txt:2: key temp is given twice}
     missing_key    {*missing_key.txt:2: key vg_mb1_mv is missing}
+    sat_missing    {*sat_missing.txt:2: key sat_mv is missing}
+    sat_garbage    {*sat_garbage.txt:2: sat_mv '--' is not a finite decimal number}
     nan            {*nan.txt:2: istack_ma 'nan' is not a finite decimal number}
     inf            {*inf.txt:2: vds1_mv 'inf' is not a finite decimal number}
     overflow       {*overflow.txt:2: vds_mb1_mv '1e999' is not a finite decimal number}

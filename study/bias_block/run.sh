@@ -6,31 +6,41 @@ export PDK=ihp-sg13g2
 
 study_dir=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$study_dir/../.." && pwd)
-run_dir=$root/build/study/bias_block
+# BIAS_RUN_DIR holds the runs, and BIAS_OUT_DIR receives the results, the
+# summary and the table (the checkout itself unless a test sets another).
+run_dir=${BIAS_RUN_DIR:-$root/build/study/bias_block}
+out_dir=${BIAS_OUT_DIR:-$root}
 workers=${WORKERS:-$(nproc)}
 rm -rf "$run_dir"
-mkdir -p "$run_dir"
+mkdir -p "$run_dir" "$out_dir/data" "$out_dir/study/bias_block/results"
 cd "$root"
 
-# ATTEMPTS
-# name and the series counts of R1, R2 and RREF; attempt3 is cells/bias.spice
-attempts="
-attempt1 r1_chain=30 r2_chain=150 rref_chain=33
-attempt2 r1_chain=30 r2_chain=70 rref_chain=23
+# DECKS
+# attempt1 and attempt2 are the earlier decks, kept in attempts/; attempt3 is
+# cells/bias.spice. The r2_* sets are attempt 3 with R2 re-weighted, typed out
+# by cells/chains.tcl, to show the trade between the MOS and temperature parts.
+for name in attempt1 attempt2; do
+    mkdir -p "$run_dir/$name"
+    cp "study/bias_block/attempts/$name.spice" "$run_dir/$name/bias.spice"
+done
+mkdir -p "$run_dir/attempt3"
+cp cells/bias.spice "$run_dir/attempt3/bias.spice"
+weights="
+r2_80 r2_chain=80
+r2_120 r2_chain=120
 "
 while read -r name counts; do
     [ -n "$name" ] || continue
     mkdir -p "$run_dir/$name"
     tclsh cells/chains.tcl "$run_dir/$name/bias.spice" $counts
-done <<< "$attempts"
-mkdir -p "$run_dir/attempt3"
-cp cells/bias.spice "$run_dir/attempt3/bias.spice"
+done <<< "$weights"
+grid_sets="attempt1 attempt2 attempt3 r2_80 r2_120"
 
 # RUN LIST
 # set, run, process, res, temp, vdd, seed
 jobs=$run_dir/jobs.txt
 : > "$jobs"
-for set in attempt1 attempt2 attempt3; do
+for set in $grid_sets; do
     echo "$set tt_typ_27_1v20 tt typ 27 1.2 0" >> "$jobs"
     echo "$set tt_typ_m40_1v20 tt typ -40 1.2 0" >> "$jobs"
     echo "$set tt_typ_85_1v20 tt typ 85 1.2 0" >> "$jobs"
@@ -49,12 +59,28 @@ for seed in $(seq 1 20); do
     echo "mismatch_ff_hot ff_hot_seed$seed ff bcs 85 1.26 $seed" >> "$jobs"
 done
 
+# START-UP
+# startup.sp at every point of the grid with both ramps, on attempt 3 and on a
+# copy without its start-up branch (the deliberate test bug of tests/faults).
+mkdir -p "$run_dir/no_startup_deck/cells"
+cp cells/bias.spice "$run_dir/no_startup_deck/cells/bias.spice"
+patch -s -d "$run_dir/no_startup_deck" -p1 -i "$root/tests/faults/no_startup.patch"
+startup_jobs=$run_dir/startup_jobs.txt
+: > "$startup_jobs"
+for set in startup no_startup; do
+    for ramp in 1e-7 1e-2; do
+        grep '^attempt3 ' "$jobs" | while read -r _set run process res temp vdd seed; do
+            echo "$set ${run}_ramp$ramp $process $res $temp $vdd $ramp" >> "$startup_jobs"
+        done
+    done
+done
+
 # SIMULATIONS
 # one ngspice thread and one folder a run
 run_one() {
     local set=$1 run=$2 process=$3 res=$4 temp=$5 vdd=$6 seed=$7
     local netlist=$run_dir/attempt3/bias.spice
-    case $set in attempt*) netlist=$run_dir/$set/bias.spice ;; esac
+    case $set in mismatch_*) ;; *) netlist=$run_dir/$set/bias.spice ;; esac
     local mismatch=()
     [ "$seed" = 0 ] || mismatch=(-mismatch -seed "$seed")
     local out=$run_dir/$set/$run
@@ -62,34 +88,63 @@ run_one() {
     if tclsh scripts/bench.tcl -deck study/bias_block/corner.sp \
         -dut cells/stack_dc.spice -dut "$netlist" -dir "$out" \
         -process "$process" -res "$res" -cap "$res" -temp "$temp" -vdd "$vdd" "${mismatch[@]}" \
-        -expect istack_ma,ibias_ma,vds1_mv,vds_mb1_mv,vdss1_mv,vg_mb1_mv > "$out/figures.txt" 2> "$out/error.txt"; then
+        -expect istack_ma,ibias_ma,vds1_mv,vds_mb1_mv,vdss1_mv,vg_mb1_mv,sat_mv > "$out/figures.txt" 2> "$out/error.txt"; then
         printf 'run=%s process=%s res=%s temp=%s vdd=%s seed=%s' "$run" "$process" "$res" "$temp" "$vdd" "$seed" > "$out/line.txt"
-        awk '$1 ~ /^(istack_ma|ibias_ma|vds1_mv|vds_mb1_mv|vdss1_mv|vg_mb1_mv)$/ && $2 == "=" {printf " %s=%s", $1, $3}' "$out/figures.txt" >> "$out/line.txt"
+        awk '$1 ~ /^(istack_ma|ibias_ma|vds1_mv|vds_mb1_mv|vdss1_mv|vg_mb1_mv|sat_mv)$/ && $2 == "=" {printf " %s=%s", $1, $3}' "$out/figures.txt" >> "$out/line.txt"
         echo >> "$out/line.txt"
     else
         echo "run $set $run failed: $(cat "$out/error.txt")" >&2
         return 1
     fi
 }
-export -f run_one
+start_one() {
+    local set=$1 run=$2 process=$3 res=$4 temp=$5 vdd=$6 ramp=$7
+    local netlist=$run_dir/attempt3/bias.spice
+    [ "$set" = startup ] || netlist=$run_dir/no_startup_deck/cells/bias.spice
+    local out=$run_dir/$set/$run
+    mkdir -p "$out"
+    if tclsh scripts/bench.tcl -deck benches/startup.sp \
+        -dut cells/stack_dc.spice -dut "$netlist" -dir "$out" \
+        -process "$process" -res "$res" -cap "$res" -temp "$temp" -vdd "$vdd" -param ramp="$ramp" \
+        -expect startup_ratio,startup_ns > "$out/figures.txt" 2> "$out/error.txt"; then
+        printf 'run=%s process=%s res=%s temp=%s vdd=%s ramp=%s' "$run" "$process" "$res" "$temp" "$vdd" "$ramp" > "$out/line.txt"
+        awk '$1 ~ /^(startup_ratio|startup_ns)$/ && $2 == "=" {printf " %s=%s", $1, $3}' "$out/figures.txt" >> "$out/line.txt"
+        echo >> "$out/line.txt"
+    else
+        echo "run $set $run failed: $(cat "$out/error.txt")" >&2
+        return 1
+    fi
+}
+export -f run_one start_one
 export run_dir
 xargs -P "$workers" -L 1 bash -c 'run_one "$@"' _ < "$jobs"
+xargs -P "$workers" -L 1 bash -c 'start_one "$@"' _ < "$startup_jobs"
 
 # RESULTS
-for set in attempt1 attempt2 attempt3 mismatch_tt mismatch_ff_hot; do
-    cat "$run_dir/$set"/*/line.txt > "$run_dir/results_$set.txt"
+# A summary is refused (exit 2) only for a broken results file; exit 1 is an
+# attempt that fails a check, which the summary records.
+results=$out_dir/study/bias_block/results
+for set in $grid_sets mismatch_tt mismatch_ff_hot startup no_startup; do
+    cat "$run_dir/$set"/*/line.txt > "$results/$set.txt"
 done
-summary=$run_dir/summary.txt
-: > "$summary"
-for set in attempt1 attempt2 attempt3; do
-    echo "## $set" >> "$summary"
-    tclsh study/bias_block/summarize.tcl spread "$run_dir/results_$set.txt" >> "$summary" || true
-    echo >> "$summary"
-done
-for set in mismatch_tt mismatch_ff_hot; do
-    echo "## $set" >> "$summary"
-    tclsh study/bias_block/summarize.tcl mismatch "$run_dir/results_$set.txt" >> "$summary"
-    echo >> "$summary"
-done
-tclsh study/bias_block/summarize.tcl table "$run_dir/results_attempt3.txt" data/bias_table.tcl
+summary=$out_dir/study/bias_block/summary.txt
+{
+    echo "# Generated by study/bias_block/run.sh from the results in study/bias_block/results; do not edit."
+    for set in $grid_sets; do
+        echo
+        echo "## $set"
+        status=0
+        tclsh study/bias_block/summarize.tcl spread "$results/$set.txt" || status=$?
+        [ "$status" -le 1 ] || exit "$status"
+    done
+    for set in mismatch_tt mismatch_ff_hot; do
+        echo
+        echo "## $set"
+        tclsh study/bias_block/summarize.tcl mismatch "$results/$set.txt"
+    done
+} > "$summary.new"
+mv "$summary.new" "$summary"
+table_from=study/bias_block/results/attempt3.txt
+[ "$out_dir" = "$root" ] || table_from=$results/attempt3.txt
+tclsh study/bias_block/summarize.tcl table "$table_from" "$out_dir/data/bias_table.tcl"
 cat "$summary"

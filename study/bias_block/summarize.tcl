@@ -1,6 +1,6 @@
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 set name_pattern {^[A-Za-z_][A-Za-z0-9_]*$}
-set keys {run process res temp vdd istack_ma ibias_ma vds1_mv vds_mb1_mv vdss1_mv vg_mb1_mv seed}
+set keys {run process res temp vdd istack_ma ibias_ma vds1_mv vds_mb1_mv vdss1_mv vg_mb1_mv sat_mv seed}
 set processes {tt ss ff}
 set resistors {typ wcs bcs}
 set locked {
@@ -232,14 +232,15 @@ proc mv {value} {
 
 proc print_table {runs} {
     puts "| run | process | res | temp (C) | vdd (V) | stack (mA) | bias (mA) | VDS1 (mV)\
-        | VDS(MB1) (mV) | VDS(MB1) - VDS1 (mV) | VDS1 - vdss1 (mV) | gate MB1 (mV) | corner |"
-    puts "|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"
+        | VDS(MB1) (mV) | VDS(MB1) - VDS1 (mV) | VDS1 - vdss1 (mV) | gate MB1 (mV)\
+        | least VDS - vdss in the bias block (mV) | corner |"
+    puts "|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"
     foreach run $runs {
         lassign [fields $run run process res temp vdd istack_ma ibias_ma vds1_mv vds_mb1_mv \
-            vdss1_mv vg_mb1_mv] name process res temp vdd stack bias vds1 vds_mb1 vdss1 gate
+            vdss1_mv vg_mb1_mv sat_mv] name process res temp vdd stack bias vds1 vds_mb1 vdss1 gate sat
         set cells [list $name $process $res [plain $temp] [plain $vdd] [ma $stack] [ma $bias] \
             [mv $vds1] [mv $vds_mb1] [mv [expr {$vds_mb1 - $vds1}]] [mv [expr {$vds1 - $vdss1}]] \
-            [mv $gate] [corner_name $run]]
+            [mv $gate] [mv $sat] [corner_name $run]]
         puts "| [join $cells { | }] |"
     }
 }
@@ -359,6 +360,18 @@ proc spread {path} {
             [expr {$drift * 100}] $group [dict get $cold run] [ma [dict get $cold istack_ma]] \
             [dict get $hot run] [ma [dict get $hot istack_ma]]]] && $passed}]
     }
+
+    # Every gain and mirror device of the bias block stays saturated.
+    set least ""
+    foreach run $runs {
+        set margin [dict get $run sat_mv]
+        if {$least eq "" || $margin < [lindex $least 0]} {
+            set least [list $margin [dict get $run run]]
+        }
+    }
+    lassign $least margin name
+    set passed [expr {[check saturation [expr {$margin >= -$slack}] [format \
+        "least |VDS| - |vdss| in the bias block = %.2f mV in run %s, limit 0 mV" $margin $name]] && $passed}]
 
     set hot ""
     foreach run $runs {
