@@ -37,7 +37,9 @@ xnsense sup_x ref_a VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m=1
 xninj ref_pg sup_x VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 
 * NMOS MIRROR FROM THE REFERENCE
-* stacked diodes, so that the cascoded sink under srv_ref copies at equal VDS
+* stacked diodes, so that the cascoded sink under srv_ref copies at equal VDS.
+* The PMOS legs are 4u/4u because at 1u/8u they needed 1.05 V of VSG at ss, and
+* xpm, with mir_c two diodes up, fell into triode at 1.14 V.
 xpm mir_c ref_pg VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=4
 xnmc mir_c mir_c mir_n VSS sg13_lv_nmos w=8u l=1u ng=1 m=4
 xnm mir_n mir_n VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=4

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first design review of the plan came before any design work, and a second reading of it raised five more cases. This table keeps every finding with the test or run that must cover it and the state that the project has reached. A finding is open until that test or run exists and passes.
+The first design review of the plan came before any design work, a second reading of it raised five more cases, and a second round of review followed the change of the bias and headroom plan. This table keeps every finding with the test or run that must cover it and the state that the project has reached. A finding is open until that test or run exists and passes.
 
 First review
 ------------
@@ -75,13 +75,13 @@ First review
      - blocker
      - A constant-gm reference with a start-up branch holds the stack near 6 mA at ss_hot within a spread of about 1.25 to 1, and widths are chosen at ss_hot.
      - spec:s21_min at ss_hot after extraction, and the start-up bench
-     - open, and case S4 below shows that this reference does not hold the spread
+     - open. The bias block of study/bias_block holds the stack between 5.55 mA and 5.74 mA at the four locked corners, but its spread over the crossings is 1.535 against 1.25 (DR15 below), and spec:s21_min needs the LNA.
    * - DR11
      - Below the zero-temperature point, current rises with temperature, so ff at 85 C and 1.26 V gave 9.55 mW with the mirror.
      - major
      - The corner ff_hot is in the lock.
      - spec:pdc at ff_hot
-     - open, the op bench is not built
+     - open. The op bench is built and checked against a hand calculation (tests/bench.test), and spec:pdc waits for the LNA.
    * - DR12
      - The plan's own spiral model gives LD1 519 fF of oxide capacitance, so it self-resonates at 2.5 GHz, below the band.
      - major
@@ -108,6 +108,46 @@ Timed CI runs
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main, HOME an empty folder
      - 26 s (make, make test with 39 tests, and signoff run with one fault entry)
 
+Second round: the bias and headroom change
+------------------------------------------
+
+The gate of M2 is now tied to VDD, and M1 is biased from a servo-held replica of the stack. These findings came with that change. The figures in the state column come from the run of study/bias_block/run.sh recorded in that study's summary.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR14
+     - A self-biased replica can't copy M2. At ff_hot MB2 runs in triode, MB1 sees 450 mV while M1 sees 586 mV, and the stack reaches 7.79 mA and 10.1 mW.
+     - serious
+     - A servo amplifier on the gate of MB1 holds the drain of MB2 as far below VDD as the drain of M2, with a scaled RD2 above the replica. The locked row pdc_mc holds Pdc over mismatch at ff_hot and ff_cold.
+     - the bias block's table of VDS(MB1) against VDS1 at every corner and crossing, and spec:pdc_mc
+     - VDS(MB1) is within 10.58 mV of VDS1 (limit 20 mV) and VDS1 at least 106.48 mV above vdss1 (limit 100 mV) at all 19 points, checked by study/bias_block/summarize.tcl. spec:pdc_mc waits for the LNA.
+   * - DR15
+     - A weak-inversion multiplier is close to PTAT, so a stack sized at ss_hot carries 0.63 times that current in the cold and loses about 2.7 dB of S21. The spread had no temperature axis.
+     - serious
+     - The spread s is the highest stack current at 1.26 V over the lowest at 1.14 V, crossings included. The reference sums a PTAT and a CTAT current, and its current at -40 C stays within 5% of that at 85 C.
+     - the bias block's study at every locked corner and crossing
+     - The -40 C to 85 C drift is at most 3.72%. s is 1.535 against the plan's 1.25 after three attempts and two re-weightings, and stays a listed miss (bias-plan-spread) with that figure.
+   * - DR16
+     - A start-up bench that compared the final current with the sizer's one value within 10% failed a correct start at ff_cold.
+     - moderate
+     - startup_ratio compares the final current with the .op current of the same netlist and corner, the wanted state forced by .nodeset, within 2%.
+     - the startup bench at every corner with both ramps, and a deliberate test bug that removes the start-up branch
+     - startup_ratio lies between 0.999999 and 1.00022 at all 19 points with both ramps (tests/startup.test at the four locked corners). Without the branch the 100 ns ramp fails everywhere, but the 10 ms ramp still starts at the locked corners, so startup-fault-slow-ramp is a listed miss. The row startup_ratio in signoff/lna.toml waits for the LNA.
+   * - DR17
+     - Extraction merges VSS into one node, so a ground path shared by the return of LS1 and of M2's signal current closes a loop that raises the gain from about 4 GHz.
+     - moderate
+     - LS1's ground return has its own path to the VSS pin, and pex.tcl writes each shared VSS segment as its own inductor.
+     - K and delta on that extraction, and a layout fact test that LS1's return shares no segment
+     - open, the LNA is not laid out
+
 Second reading of the plan
 --------------------------
 
@@ -125,13 +165,13 @@ These cases were found by reading the plan. Cases S1 and S4 were probed with the
    * - S1
      - The headroom budget leaves the LD1 drop out of the gate voltage of M2.
      - It holds, and the miss is larger than stated. At ss_hot with the plan's VDS1 of 0.43 V and LD1 of 18 ohm, the gate of M2 needs 1.32 V against 1.14 V (6 mA, M1 and M2 160 um), because the LS1 drop is missing too and VGS2 is 0.77 V. The isolated p-well returns only 61 mV. No single lever closes it. VDS1 of 0.30 V with LD1 of 6 ohm leaves 52 mV, or 92 mV with the isolated p-well. The sizer's headroom check must sum the LS1 and LD1 drops, VDS1, VGS2 at the true VSB and the replica source's compliance, at every corner.
-     - study/headroom, ss_hot and tt runs
-     - open, listed under the sizer's pending row
+     - study/headroom, ss_hot and tt runs, and study/bias_block
+     - open, listed under the sizer's pending row. With the gate of M2 at VDD and M2 at 240 um in the bench DUT cells/stack_dc.spice, VDS1 stays at least 106.48 mV above vdss1 at every point of study/bias_block, the least at ss with bcs rppd, -40 C and 1.14 V, where the stack carries 6.67 mA. The sizer's own headroom check is not written yet.
    * - S2
      - A reference stuck at zero current passes a start-up bench that measures against its own final current, and a 100 ns ramp can start a loop that a slow lab supply cannot.
-     - Not simulated, because the bias block is not built. The start-up bench must ramp VDD in 100 ns and in 10 ms from a discharged state at every corner, and fail unless the final stack current lies within a stated tolerance of the sizer's value. make test runs it.
-     - the start-up bench
-     - not built, listed under its pending row
+     - It holds, and DR16 replaced the sizer's value by the .op current of the same netlist. The start-up bench ramps VDD in 100 ns and in 10 ms from a discharged state, and the fault no_startup shows the case. Without its start-up branch the block stays off on the 10 ms ramp only in the cold crossings (ss at -40 C, ff with wcs rppd at -40 C and 1.14 V, tt at -40 C), so a slow lab supply can leave it off where a 100 ns ramp cannot.
+     - benches/startup.sp, tests/startup.test and study/bias_block/results/no_startup.txt
+     - the bench is built. The fault test at the locked corners is a listed miss, because the block starts there without its branch.
    * - S3
      - Lead and return inductance of LS1 is comparable to LS1 itself (about 0.2 nH against 0.29 nH), and neither the sizer nor the extraction carries it.
      - Not simulated, because no spiral or LNA layout exists. pex must compute each RF lead's and ground return's inductance from its drawn length and add it to the adjoining inductor2 as a parameter, and the sizer's network must include it.
@@ -140,8 +180,8 @@ These cases were found by reading the plan. Cases S1 and S4 were probed with the
    * - S4
      - A beta multiplier varies as 1/R squared, so the rppd corner alone spreads it 1.49 to 1 against the 1.25 to 1 that Pdc and S21 allow.
      - It holds, with smaller numbers. With kit devices, ff_hot over ss_hot is 1.41 in strong inversion, because the resistor part is 1.33 (R to the power 1.6) and the rppd segment spreads 1.195, not 1.22. The weak-inversion variant gives 1.39, because its MOS corner part rises to 1.13. From 6 mA at ss_hot that is 8.4 mA and 10.6 mW at ff_hot. Any reference set by one rppd must hold its MOS and supply dependence together within 1.046.
-     - study/bias_spread, ten .op runs
-     - open, listed under the bias block's pending row
+     - study/bias_spread, ten .op runs, and study/bias_block
+     - open. The PTAT plus CTAT reference of study/bias_block follows 1/R, not 1/R to the power 1.6, so its rppd part is 1.226. Its MOS corner part is 1.245, because both of its terms rise at ss, and s over the crossings is 1.535 (listed miss bias-plan-spread).
    * - S5
      - LD2 and RD2 return RF current through the VDD pin, with no on-chip decoupling and an ideal supply in every bench.
      - Not simulated, because the LNA is not built. The LNA gets a damped VDD-to-VSS decoupling array in schematic, layout and area budget, and the sp, noise and supply benches also run with a stated supply-feed inductance against the same limits.

@@ -4,7 +4,7 @@ set -euo pipefail
 # Magic, KLayout, ngspice, signoff and the PDK come with the machine. The
 # Debian packages below are installed when they are missing.
 need=()
-for package in tcl8.6 make; do
+for package in tcl8.6 make patch; do
     dpkg -s "$package" >/dev/null 2>&1 || need+=("$package")
 done
 if [ ${#need[@]} -gt 0 ]; then
@@ -13,7 +13,7 @@ if [ ${#need[@]} -gt 0 ]; then
 fi
 
 missing=0
-for tool in magic klayout ngspice signoff tclsh make; do
+for tool in magic klayout ngspice signoff tclsh make patch; do
     command -v "$tool" >/dev/null || { echo "install: $tool is not on PATH" >&2; missing=1; }
 done
 pdk_root=${PDK_ROOT:-/opt/pdk}

@@ -2,7 +2,7 @@
 
 functionsizer sizes a two-stage current-reuse UWB LNA (3.1 GHz to 10.6 GHz) for IHP SG13G2 1.2 V CMOS from closed-form equations in Tcl. Every size is then proved by transistor-level simulation in ngspice, by a Magic layout tiled from hand-drawn leaf cells, and by sign-off after extraction. The LNA is meant for the front end of an impulse-radio UWB receiver.
 
-The first cells are the sg13_lv_nmos arrays that M1 and M2 are built from. The sizer, the spirals, the bias block, the benches and the LNA itself are not built yet, and each of them has a row in signoff/pending.
+The first cells are the sg13_lv_nmos arrays that M1 and M2 are built from, and the bias block at transistor level with its op and start-up benches. The sizer, the spirals, the bias block's layout, the RF benches and the LNA itself are not built yet, and each of them has a row in signoff/pending.
 
 ## Setting up
 
@@ -41,6 +41,10 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | m1_array_small | 8 fingers of sg13_lv_nmos, W = 2 um, L = 0.13 um, a dummy at each end, guard ring | build/m1_array_small/m1_array_small.gds | cells/m1_array_small.spice |
 | m1_array | the same with 120 fingers (W = 240 um) | build/m1_array/m1_array.gds | cells/m1_array.spice |
 | lna | the LNA, not laid out yet | | |
+| bias | current reference, mirrors, start-up branch, servo-held replica of the M1/M2 stack and the VG1 filter; schematic only | | cells/bias.spice |
+| stack_dc | bench DUT with the LNA's ports: the bias block, RG1, RG2, M1 (160 um) and M2 (240 um), and the spirals' DC resistances as bench resistors; never signed off | | cells/stack_dc.spice |
+
+cells/bias.spice is written by hand above its marker line. Below it, `tclsh cells/chains.tcl` types out the rppd chains from the counts at its top, and it must be run after a count changes.
 
 | port | description |
 | --- | --- |
@@ -48,6 +52,38 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | G | gate pad, Metal2, at the left end of the row |
 | S | source strap, Metal2, 5.35 um wide over the bottom half of the row |
 | VSS | guard ring, Metal1, which also ties both dummies |
+
+## Benches
+
+| bench | prints | run by |
+| --- | --- | --- |
+| benches/op.sp | pdc_mw, idd_ma, vds1_mv (from the drain and source nets of M1) | signoff (bench op), tests/bench.test |
+| benches/startup.sp | startup_ratio (final supply current over the .op current with the wanted state forced) and startup_ns, after a VDD ramp of {ramp} from 0 V | signoff (bench startup, own row startup_ratio at 100 ns and 10 ms), tests/startup.test |
+
+Both instantiate `xdut RFIN RFOUT VDD VSS lna`, so signoff runs them on the extracted LNA once it exists. Until then `scripts/bench.tcl` runs a deck on any DUT netlist with the header that signoff writes:
+
+```
+tclsh scripts/bench.tcl -deck benches/op.sp -dut cells/stack_dc.spice -dut cells/bias.spice \
+    -dir build/op_tt -corner tt
+```
+
+A corner is given by name from the lock (`-corner`) or option by option (`-process`, `-res`, `-cap`, `-temp`, `-vdd`). `-param name=value`, `-seed N -mismatch` and `-expect name,...` are optional. The runner copies the kit's .spiceinit into the run folder and runs ngspice with one thread. It exits 2 on a refused input and 1 when ngspice reports an error or a figure is missing or not a number.
+
+## Studies
+
+study/bias_block runs the bias block at the four locked corners and every crossing, and writes data/bias_table.tcl, the stack current per corner and crossing that the sizer will read. Its README gives the design, the three recorded attempts and the figures. study/headroom and study/bias_spread hold the earlier probes.
+
+```
+bash study/bias_block/run.sh      # about 80 s with six workers; WORKERS=N sets the count
+```
+
+## Listed misses
+
+A test named in tests/misses.txt fails for the reason written beside it. Its failure is printed on every run but does not fail it, and a listed test that passes fails the run, so the list stays true. It holds:
+
+- startup-fault-slow-ramp: without its start-up branch the bias block still starts on a 10 ms ramp at all four locked corners. It stays off only in the cold crossings.
+- bias-plan-spread: s is 1.535 against the plan's 1.25.
+- bias-plan-mismatch_tt and bias-plan-mismatch_ff_hot: the stack current's sigma over mean is 4.3% and 4.5% against the plan's 1.5%.
 
 ## Layout
 
