@@ -8,7 +8,7 @@ LEAVES := $(wildcard leaves/*.mag)
 ARRAYS := m1_array_small m1_array
 ARRAY_GDS := $(foreach cell,$(ARRAYS),build/$(cell)/$(cell).gds)
 
-.PHONY: all arrays check test signoff drc lvs clean
+.PHONY: all arrays check test signoff drc lvs bias-study clean
 .SECONDEXPANSION:
 
 all: arrays
@@ -30,6 +30,10 @@ signoff: all
 
 drc lvs: all
 	signoff run signoff/lna.toml --only $@
+
+# Rewrites study/bias_block/results, its summary and data/bias_table.tcl.
+bias-study:
+	bash study/bias_block/run.sh
 
 clean:
 	rm -rf build

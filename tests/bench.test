@@ -170,6 +170,21 @@ test bench-dut-garbled {a DUT netlist cut before its .ends is refused} -body {
         [regexp -line {^pdc_mw =} $output] $written
 } -result {2 1 0 0}
 
+set startup_deck_path [file join $root benches startup.sp]
+test bench-startup-dut-missing {the start-up bench refuses a DUT netlist that is not there} -body {
+    lassign [bench startup_dut_missing -deck $startup_deck_path -dut [bench_case nowhere.spice] \
+        -corner tt -param ramp=1e-7] status output written
+    list $status [string match {*no DUT netlist at*nowhere.spice*} $output] \
+        [regexp -line {^startup_ratio =} $output] $written
+} -result {2 1 0 0}
+
+test bench-startup-dut-garbled {the start-up bench refuses a DUT netlist cut before its .ends} -body {
+    lassign [bench startup_dut_garbled -deck $startup_deck_path -dut [bench_case garbled.spice] \
+        -corner tt -param ramp=1e-7] status output written
+    list $status [string match {*garbled.spice ends inside the .subckt of line 1*} $output] \
+        [regexp -line {^startup_ratio =} $output] $written
+} -result {2 1 0 0}
+
 test bench-dut-other-name {ngspice's unknown subckt fails the run} -body {
     lassign [bench dut_other_name -deck $op_deck -dut [bench_case other_name.spice] -corner tt] status output
     list $status [string match {*unknown subckt*} $output] [regexp -line {^pdc_mw =} $output]

@@ -74,7 +74,7 @@ A corner is given by name from the lock (`-corner`) or option by option (`-proce
 study/bias_block runs the bias block at the four locked corners and every crossing, and writes data/bias_table.tcl, the stack current per corner and crossing that the sizer will read. Its README gives the design, the three recorded attempts and the figures. study/headroom and study/bias_spread hold the earlier probes.
 
 ```
-bash study/bias_block/run.sh      # about 80 s with six workers; WORKERS=N sets the count
+make bias-study    # study/bias_block/run.sh, about 80 s with six workers; WORKERS=N sets the count
 ```
 
 ## Listed misses
