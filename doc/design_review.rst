@@ -109,7 +109,7 @@ Timed CI runs
      - 26 s (make, make test with 39 tests, and signoff run with one fault entry)
    * - bias block, op and start-up benches, study/bias_block and its fresh-run test
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main, HOME an empty folder
-     - 6 min 35 s (make, make test with 218 tests and four listed misses, and signoff run with one fault entry). Most of it is the start-up runs and the study's fresh run.
+     - 6 min 12 s (make, make test with 220 tests and four listed misses, and signoff run with one fault entry). Most of it is the start-up runs and the study's fresh run.
 
 Second round: the bias and headroom change
 ------------------------------------------

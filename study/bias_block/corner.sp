@@ -30,6 +30,8 @@ echo vdss1_mv = $&vdss1_mv
 echo vg_mb1_mv = $&vg_mb1_mv
 echo iref_ua = $&iref_ua
 echo startup_na = $&startup_na
+let pullup_na = abs(@n.xdut.xbias.xpsu1.nsg13_lv_pmos[ids]) * 1e9
+echo pullup_na = $&pullup_na
 
 * SATURATION
 * sat_mv is the least |VDS| - |vdss| over the reference, its amplifier, the

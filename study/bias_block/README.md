@@ -67,6 +67,8 @@ The plan asks for a sigma below 1.5%, and this is not met. A probe outside the s
 
 With the start-up branch, every one of the 19 points starts on both ramps, with startup_ratio from 0.999999 to 1.00022. The 100 ns ramp settles within 1% after at most 2.9 us. On the 10 ms ramp the supply current follows the ramp, so it lies within 1% of its final value only near the end of the ramp (at most 9.33 ms).
 
+The start-up branch is not free of current in the wanted state. Its two pull-ups always conduct, and they carry 0.18 uA to 0.48 uA into the sense device (figure pullup_na of corner.sp, least at ss, bcs, 85 C, 1.14 V and greatest at ff, wcs, -40 C, 1.26 V). That is at most 0.3% of the bias block's own current. The injector still carries up to 11.0 nA at ff, 85 C and 1.26 V (figure startup_na), 0.16% of the 6.8 uA reference current. Both figures come from the same run and are not kept in results/.
+
 Without the branch (results/no_startup.txt), the 100 ns ramp leaves the block off or in a wrong state at all 19 points. On the 10 ms ramp it still starts at 13 points, the four locked corners among them, and stays off at ss at -40 C (both rppd corners and supplies), at ff with wcs at -40 C and 1.14 V, and at tt at -40 C. The test startup-fault-slow-ramp, which asks for a failure at a locked corner on the slow ramp, is therefore a listed miss.
 
 ## Attempts toward s of 1.25
