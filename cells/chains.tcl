@@ -35,11 +35,21 @@ set path [file join [file dirname [info script]] bias.spice]
 set out_path $path
 if {[llength $argv] > 0} {
     set out_path [lindex $argv 0]
+    if {[string match *=* $out_path]} {
+        puts stderr "chains: the first argument is the output path, not '$out_path'"
+        exit 2
+    }
+    set given {}
     foreach setting [lrange $argv 1 end] {
         if {![regexp {^(r1_chain|r2_chain|rref_chain)=([1-9][0-9]*)$} $setting -> name count]} {
             puts stderr "chains: '$setting' is not r1_chain, r2_chain or rref_chain=COUNT"
             exit 2
         }
+        if {$name in $given} {
+            puts stderr "chains: $name is given twice"
+            exit 2
+        }
+        lappend given $name
         dict set chains $name [list 1 $count]
     }
 }

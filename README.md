@@ -44,7 +44,7 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | bias | current reference, mirrors, start-up branch, servo-held replica of the M1/M2 stack and the VG1 filter; schematic only | | cells/bias.spice |
 | stack_dc | bench DUT with the LNA's ports: the bias block, RG1, RG2, M1 (160 um) and M2 (240 um), and the spirals' DC resistances as bench resistors; never signed off | | cells/stack_dc.spice |
 
-cells/bias.spice is written by hand above its marker line. Below it, `tclsh cells/chains.tcl` types out the rppd chains from the counts at its top, and it must be run after a count changes.
+cells/bias.spice is written by hand above its marker line. Below it, `tclsh cells/chains.tcl` types out the rppd chains from the counts at its top, and it must be run after a count changes. tests/chains.test holds the committed file equal to its output.
 
 | port | description |
 | --- | --- |
