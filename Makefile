@@ -7,20 +7,43 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 LEAVES := $(wildcard leaves/*.mag)
 ARRAYS := m1_array_small m1_array
 ARRAY_GDS := $(foreach cell,$(ARRAYS),build/$(cell)/$(cell).gds)
+SPIRALS := $(sort $(basename $(notdir $(wildcard leaves/spiral_*.mag))))
+SPIRAL_GDS := $(foreach cell,$(SPIRALS),build/spirals/$(cell).gds)
+SPIRAL_PEX := $(foreach cell,$(SPIRALS),build/spirals/$(cell)_extracted.spice)
 
-.PHONY: all arrays check test signoff drc lvs bias-study clean
+.PHONY: all arrays spirals leaves check test signoff drc lvs bias-study clean
 .SECONDEXPANSION:
+.SECONDARY:
 
-all: arrays
+all: arrays spirals
 
 arrays: $(ARRAY_GDS)
+
+spirals: $(SPIRAL_GDS) $(SPIRAL_PEX)
 
 $(ARRAY_GDS): build/%.gds: layout/$$(notdir $$*).sizes.tcl scripts/tile.tcl $(LEAVES)
 	@mkdir -p build
 	$(MAGIC) scripts/tile.tcl $< > build/$(notdir $*).tile.log 2>&1 || { cat build/$(notdir $*).tile.log; exit 1; }
 
-check: arrays
-	for cell in $(ARRAYS); do $(PYTHON_EXE) scripts/check_layout.py build/$$cell/$$cell.gds || exit 1; done
+# SPIRALS
+# Magic's GDS has no inductor marks, so the signed-off layout is the marked copy.
+build/spirals/%_magic.gds: leaves/%.mag scripts/leaf_gds.tcl
+	@mkdir -p build/spirals
+	$(MAGIC) scripts/leaf_gds.tcl $* $@ > build/spirals/$*.gds.log 2>&1 || { cat build/spirals/$*.gds.log; exit 1; }
+
+build/spirals/%.gds: build/spirals/%_magic.gds scripts/mark_devices.py
+	$(PYTHON_EXE) scripts/mark_devices.py $< $@
+
+build/spirals/%_extracted.spice: build/spirals/%.gds leaves/%.mag leaves/spirals.tcl scripts/pex_spiral.tcl scripts/check_layout.py
+	$(MAGIC) scripts/pex_spiral.tcl $* $< $@ > build/spirals/$*.pex.log 2>&1 || { cat build/spirals/$*.pex.log; exit 1; }
+
+# Rewrites the spiral leaves, their catalogue and their schematics from leaves/spiral_sizes.tcl.
+leaves:
+	tclsh scripts/spirals.tcl
+
+check: arrays spirals
+	for cell in $(ARRAYS); do $(PYTHON_EXE) scripts/check_layout.py --check guard_ring build/$$cell/$$cell.gds || exit 1; done
+	for cell in $(SPIRALS); do $(PYTHON_EXE) scripts/check_layout.py --check spiral_path build/spirals/$$cell.gds || exit 1; done
 
 test: all check
 	tclsh tests/all.tcl

@@ -9,6 +9,12 @@ GATPOLY = (5, 0)
 METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
+IND = (27, 0)
+IND_PIN = (27, 2)
+IND_TEXT = (27, 25)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
 
 
 class CheckError(Exception):
@@ -111,7 +117,87 @@ def check_guard_ring(layout, top):
     return messages, summary
 
 
-CHECKS = {"guard_ring": check_guard_ring}
+# SPIRAL PATH
+def labelled_pins(layout, top, ind_polygon):
+    """The IND.pin shapes inside one IND area, keyed by their IND.text."""
+    pins = flat(layout, top, IND_PIN) & db.Region(ind_polygon)
+    pins_found = {}
+    index = layout.find_layer(*IND_TEXT)
+    texts = db.Texts() if index is None else db.Texts(top.begin_shapes_rec(index))
+    for name in ("LA", "LB"):
+        named = texts.with_text(name, False)
+        pin = pins.interacting(named)
+        if pin.count() != 1:
+            raise CheckError(f"the IND area at {um(layout, ind_polygon.bbox())} has {pin.count()} "
+                             f"IND.pin shape(s) labelled {name}, and needs exactly one")
+        pins_found[name] = pin
+    return pins_found
+
+
+def check_spiral_path(layout, top):
+    """TopMetal2, TopVia2 and TopMetal1 inside each IND area join LA to LB."""
+    ind = flat(layout, top, IND)
+    if ind.is_empty():
+        raise CheckError(f"{top.name} holds no IND area, so there is no spiral to check")
+    topmetal2 = flat(layout, top, TOPMETAL2)
+    topmetal1 = flat(layout, top, TOPMETAL1)
+    cuts = db.Region(top.begin_shapes_rec(layout.find_layer(*TOPVIA2))) \
+        if layout.find_layer(*TOPVIA2) is not None else db.Region()
+
+    messages = []
+    for area in ind.each():
+        area_region = db.Region(area)
+        pins = labelled_pins(layout, top, area)
+        upper = list((topmetal2 & area_region).each())
+        lower = list((topmetal1 & area_region).each())
+        area_cuts = cuts & area_region
+
+        # Pieces are nodes, and a TopVia2 cut inside both a TopMetal2 and a
+        # TopMetal1 piece is an edge. Overlap without a cut joins nothing.
+        nodes = [("TopMetal2", piece) for piece in upper] + [("TopMetal1", piece) for piece in lower]
+        links = {index: set() for index in range(len(nodes))}
+        for cut in area_cuts.each():
+            cut_region = db.Region(cut)
+            above = [i for i, (kind, piece) in enumerate(nodes)
+                     if kind == "TopMetal2" and not (db.Region(piece) & cut_region).is_empty()]
+            below = [i for i, (kind, piece) in enumerate(nodes)
+                     if kind == "TopMetal1" and not (db.Region(piece) & cut_region).is_empty()]
+            for i in above:
+                for j in below:
+                    links[i].add(j)
+                    links[j].add(i)
+
+        ends = {}
+        for name, pin in pins.items():
+            touching = [i for i, (kind, piece) in enumerate(nodes)
+                        if kind == "TopMetal2" and not (db.Region(piece) & pin).is_empty()]
+            if not touching:
+                raise CheckError(f"IND.pin {name} at {um(layout, pin.bbox())} is on no TopMetal2")
+            ends[name] = touching[0]
+
+        reached = {ends["LA"]}
+        frontier = [ends["LA"]]
+        while frontier:
+            node = frontier.pop()
+            for other in links[node] - reached:
+                reached.add(other)
+                frontier.append(other)
+        if ends["LB"] in reached:
+            continue
+
+        where = um(layout, area.bbox())
+        messages.append(f"spiral_path: LA and LB of the IND area at {where} are not joined by "
+                        f"TopMetal2, TopVia2 and TopMetal1")
+        for index, (kind, piece) in enumerate(nodes):
+            joins = len(links[index]) + sum(1 for end in ends.values() if end == index)
+            if joins < 2:
+                messages.append(f"spiral_path: the break is at the {kind} at {um(layout, piece.bbox())}, "
+                                f"which joins {joins} other piece(s) or terminal(s) and must join 2")
+    summary = f"spiral_path: {ind.count()} IND area(s)"
+    return messages, summary
+
+
+CHECKS = {"guard_ring": check_guard_ring, "spiral_path": check_spiral_path}
 
 
 def main(argv):

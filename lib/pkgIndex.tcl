@@ -1,0 +1,1 @@
+package ifneeded spiral 1.0 [list source [file join $dir spiral.tcl]]
