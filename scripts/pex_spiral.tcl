@@ -74,7 +74,11 @@ ext2spice -o $name.spice
 if {[catch {open $name.spice r} channel]} {
     refuse "Magic wrote no netlist for $name"
 }
-set capacitance [dict create LA 0.0 LB 0.0 coupling 0.0]
+# Capacitance from the spiral's ends to substrate is summed per end. Any
+# other capacitor, such as one of a TopMetal1 piece left floating by a
+# broken crossunder, is kept as Magic wrote it.
+set capacitance [dict create LA 0.0 LB 0.0]
+set others {}
 foreach line [split [read $channel] \n] {
     if {$line eq "" || [string match "\\**" $line] || [regexp {^\.(subckt|ends|end)\b} $line]} {
         continue
@@ -82,15 +86,12 @@ foreach line [split [read $channel] \n] {
     if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([pf]?)$} $line -> node other value unit]} {
         refuse "unexpected line in Magic's netlist of $name: '$line'"
     }
-    set scale [dict get {p 1e-12 f 1e-15 "" 1} $unit]
+    set farads [expr {$value * [dict get {p 1e-12 f 1e-15 "" 1} $unit]}]
     if {$other eq "VSS" && $node in {LA LB}} {
-        set key $node
-    } elseif {[lsort [list $node $other]] eq {LA LB}} {
-        set key coupling
+        dict set capacitance $node [expr {[dict get $capacitance $node] + $farads}]
     } else {
-        refuse "Magic's netlist of $name has a capacitance between $node and $other"
+        lappend others [string map {# _} $node] [string map {# _} $other] $farads
     }
-    dict set capacitance $key [expr {[dict get $capacitance $key] + $value * $scale}]
 }
 close $channel
 set total [expr {[dict get $capacitance LA] + [dict get $capacitance LB]}]
@@ -125,8 +126,10 @@ foreach {index node value} [list 1 LA $c_la 2 LB $c_lb] {
         puts $channel "C$index $node VSS [format %.4gf [expr {$value * 1e15}]]"
     }
 }
-if {[dict get $capacitance coupling] > 0} {
-    puts $channel "C3 LA LB [format %.4gf [expr {[dict get $capacitance coupling] * 1e15}]]"
+set index 3
+foreach {node other value} $others {
+    puts $channel "C$index $node $other [format %.4gf [expr {$value * 1e15}]]"
+    incr index
 }
 puts $channel ".ends $name"
 close $channel
