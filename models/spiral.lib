@@ -23,7 +23,7 @@
 * The gaps between turns are small against the TopMetal2's height above the
 * substrate, so the turns and gaps act as one plate with edge capacitance on
 * its outer and inner edges only. Counting every edge of the path gave up to
-* twice what Magic extracts from the leaves (study in leaves/README.md).
+* twice what Magic extracts from the leaves (Spiral leaves, Capacitance).
 .param capacitance = {cox_scale*(tm2_carea*(outer_side*outer_side - d*d) + tm2_cperim*4*(outer_side + d))}
 
 lseries LA middle {inductance}
