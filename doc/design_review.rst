@@ -33,7 +33,7 @@ First review
      - blocker
      - ``inductor2 LA LB SUB`` with SUB on VSS, and both terminals leave the IND area on TopMetal2.
      - signoff lvs on one spiral leaf as its own cell
-     - open, no spiral leaf is drawn
+     - closed for the leaves. Seven spiral leaves with TopMetal2 terminals, PWell.block and a ptap tie pass drc, lvs and pex as their own cells in ``signoff run signoff/lna.toml --only drc,lvs,pex``, and the kit's deck extracts each one's drawn w, s, d and nr_r. The LNA is not tiled yet.
    * - DR4
      - With the source resistor and the 4kTRs reference both at the bench temperature, a true NF of 5.65 dB at ss_hot prints as 5.00 dB.
      - major
@@ -51,7 +51,7 @@ First review
      - blocker
      - pex.tcl traces each spiral from LA to LB, writes no device where the path breaks and takes sizes from the leaf's catalogue entry. The own continuity check stands in where the deck misses, with a 'tool:' row.
      - the spiral_underpass and spiral_via fault entries for lvs, pex and the continuity check
-     - open, no spiral leaf is drawn
+     - confirmed and covered by the own check. On spiral_3_100 the kit's deck still extracts the inductor with the inner crossunder gone and with only its cuts gone (``signoff run --only faults``). ``make check`` catches both, and the own extraction writes no inductor, which signoff reports as an error that its faults check does not count. The three uncaught entries stand in signoff/pending with 'tool:' rows. pex.tcl for the LNA is not written yet.
    * - DR7
      - With M1 halved the sizer exited non-zero, make stopped before tiling, and the fault was judged on a stale layout.
      - major
@@ -87,13 +87,13 @@ First review
      - major
      - Every resonance uses the catalogue's C, and a spiral that self-resonates below 1.3 times its highest working frequency is rejected.
      - the spiral model test against Magic's extraction of the same leaf, and the sizer's prediction against simulation
-     - open, the spiral model is not built
+     - the model half is covered. Counting edge capacitance on every edge gave up to twice Magic's value, so the model now takes turns and gaps as one plate. It lies within 8% of Magic on spiral_3_100, which tests/spiral_layout.test holds to 10%, and within 12% on every leaf (Spiral leaves, Capacitance). The sizer is not built.
    * - DR13
      - One fault entry per failing row makes eleven entries, and at 6 to 8 minutes each the total came near the 60 minute CI budget.
      - major
      - Each entry's build remakes only what its patch touches, and a whole run is timed on two cores before each layout change lands.
      - the timed CI run recorded here
-     - in force. The run of .ci/run that landed the m1 arrays is recorded below. No fault entry exists yet, so the budget is not yet tested.
+     - in force. The runs of .ci/run are recorded below. The spiral entries rebuild only the patched leaf's GDS, marks and extraction, which takes seconds.
 
 Timed CI runs
 ~~~~~~~~~~~~~

@@ -2,7 +2,7 @@
 
 functionsizer sizes a two-stage current-reuse UWB LNA (3.1 GHz to 10.6 GHz) for IHP SG13G2 1.2 V CMOS from closed-form equations in Tcl. Every size is then proved by transistor-level simulation in ngspice, by a Magic layout tiled from hand-drawn leaf cells, and by sign-off after extraction. The LNA is meant for the front end of an impulse-radio UWB receiver.
 
-The first cells are the sg13_lv_nmos arrays that M1 and M2 are built from, and the bias block at transistor level with its op and start-up benches. The sizer, the spirals, the bias block's layout, the RF benches and the LNA itself are not built yet, and each of them has a row in signoff/pending.
+The first cells are the sg13_lv_nmos arrays that M1 and M2 are built from, the bias block at transistor level with its op and start-up benches, and a catalogue of seven TopMetal2 spirals with their pi model, each signed off as its own cell. The sizer, the bias block's layout, the RF benches and the LNA itself are not built yet, and each of them has a row in signoff/pending.
 
 ## Setting up
 
@@ -22,7 +22,7 @@ make         # every layout and netlist, in build/
 make test    # the project's tests, ending with a line "N passed, N failed"
 ```
 
-`make check` runs the own layout checks of `scripts/check_layout.py` on every array, and `make test` runs them too. `make drc` and `make lvs` run those groups of the sign-off alone while a layout is being worked on.
+`make check` runs the own layout checks of `scripts/check_layout.py` on every array and spiral, and `make test` runs them too. `make leaves` rewrites the spiral leaves, their catalogue and their schematics from leaves/spiral_sizes.tcl. `make drc` and `make lvs` run those groups of the sign-off alone while a layout is being worked on.
 
 ## Sign-off
 
@@ -41,10 +41,13 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | m1_array_small | 8 fingers of sg13_lv_nmos, W = 2 um, L = 0.13 um, a dummy at each end, guard ring | build/m1_array_small/m1_array_small.gds | cells/m1_array_small.spice |
 | m1_array | the same with 120 fingers (W = 240 um) | build/m1_array/m1_array.gds | cells/m1_array.spice |
 | lna | the LNA, not laid out yet | | |
+| spiral_1_40 to spiral_5_100 | one square TopMetal2 spiral each, 0.1 nH to 5.8 nH, with IND, PWell.block and a ptap tie; extracted by our own extraction (Spiral leaves) | build/spirals/NAME.gds | cells/NAME.spice |
 | bias | current reference, mirrors, start-up branch, servo-held replica of the M1/M2 stack and the VG1 filter; schematic only | | cells/bias.spice |
 | stack_dc | bench DUT with the LNA's ports: the bias block, RG1, RG2, M1 (160 um) and M2 (240 um), and the spirals' DC resistances as bench resistors; never signed off | | cells/stack_dc.spice |
 
 cells/bias.spice is written by hand above its marker line. Below it, `tclsh cells/chains.tcl` types out the rppd chains from the counts at its top, and it must be run after a count changes. tests/chains.test holds the committed file equal to its output.
+
+The arrays' ports:
 
 | port | description |
 | --- | --- |
@@ -87,7 +90,7 @@ A test named in tests/misses.txt fails for the reason written beside it. Its fai
 
 ## Layout
 
-The leaves in leaves/ are drawn by hand in Magic's own format, and `scripts/tile.tcl` places them and draws the straps, the gate lead and the ring between them. It draws no device of its own.
+The transistor and guard-ring leaves in leaves/ are drawn by hand in Magic's own format. The spiral leaves are regular rings, so `scripts/spiral_leaf.tcl` types them out from their sizes (Spiral leaves). `scripts/tile.tcl` places the leaves and draws the straps, the gate lead and the ring between them. It draws no device of its own.
 
 ```
 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
@@ -107,5 +110,10 @@ The sizes file is a Tcl dict in the form that the sizer will write, for example 
 `scripts/check_layout.py` (KLayout Python, run with `$PYTHON_EXE`) makes the checks that the kit's DRC deck does not. It exits 1 on a violation and prints its place, and 2 when the input cannot be checked (no GDS, an unreadable one, a missing cell, or no NMOS gate at all).
 
 - guard_ring: every NMOS gate lies inside a closed loop of p+ Activ and inside a closed loop of Metal1 that touches it. An open ring is reported near its gap.
+- spiral_path: inside each IND area, TopMetal2, TopVia2 and TopMetal1 join the pin labelled LA to the pin labelled LB. Overlap without a TopVia2 cut joins nothing, and every piece that joins fewer than two others or terminals is reported as the place of the break.
+
+`make check` runs guard_ring on the arrays and spiral_path on the spirals.
 
 The fault entry guard_ring_cut in signoff/lna.toml leaves one side piece out of every ring (tests/faults/guard_ring_cut.patch), and `signoff run` requires `make check` to catch it. Neither drc nor lvs can, because the open ring is still one VSS net.
+
+The spiral fault entries take the inner crossunder of spiral_3_100 out with its TopVia2 cuts (spiral_underpass) or take only its cuts out (spiral_via). `make check` catches both. The kit's LVS deck still finds the inductor in both, and signoff counts the broken spiral's own extraction as an error rather than a failure, so spiral_underpass_lvs, spiral_via_lvs and spiral_underpass_pex stay open with 'tool:' rows in signoff/pending (Spiral leaves, Continuity).
