@@ -31,10 +31,10 @@ build/spirals/%_magic.gds: leaves/%.mag scripts/leaf_gds.tcl
 	@mkdir -p build/spirals
 	$(MAGIC) scripts/leaf_gds.tcl $* $@ > build/spirals/$*.gds.log 2>&1 || { cat build/spirals/$*.gds.log; exit 1; }
 
-build/spirals/%.gds: build/spirals/%_magic.gds scripts/mark_devices.py
+build/spirals/%.gds: build/spirals/%_magic.gds scripts/mark_devices.py scripts/kit_layers.py
 	$(PYTHON_EXE) scripts/mark_devices.py $< $@
 
-build/spirals/%_extracted.spice: build/spirals/%.gds leaves/%.mag leaves/spirals.tcl scripts/pex_spiral.tcl scripts/check_layout.py
+build/spirals/%_extracted.spice: build/spirals/%.gds leaves/%.mag leaves/spirals.tcl scripts/pex_spiral.tcl scripts/check_layout.py scripts/kit_layers.py
 	$(MAGIC) scripts/pex_spiral.tcl $* $< $@ > build/spirals/$*.pex.log 2>&1 || { cat build/spirals/$*.pex.log; exit 1; }
 
 # Rewrites the spiral leaves, their catalogue and their schematics from leaves/spiral_sizes.tcl.

@@ -1,20 +1,10 @@
 import argparse
-import os
 import sys
 
 import klayout.db as db
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-METAL1 = (8, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
-IND = (27, 0)
-IND_PIN = (27, 2)
-IND_TEXT = (27, 25)
-TOPMETAL1 = (126, 0)
-TOPVIA2 = (133, 0)
-TOPMETAL2 = (134, 0)
+from kit_layers import (ACTIV, GATPOLY, IND, IND_PIN, IND_TEXT, METAL1, NWELL, PSD, TOPMETAL1, TOPMETAL2,
+                        TOPVIA2, InputError, read_gds)
 
 
 class CheckError(Exception):
@@ -27,13 +17,10 @@ def um(layout, box):
 
 
 def read_top(path, cell_name):
-    if not os.path.isfile(path):
-        raise CheckError(f"no GDS at {path}")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path} is not a readable GDS: {error}") from error
+        layout = read_gds(path)
+    except InputError as error:
+        raise CheckError(str(error)) from error
     if cell_name:
         if not layout.has_cell(cell_name):
             raise CheckError(f"{path} has no cell {cell_name}")
@@ -204,14 +191,14 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Own layout checks on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell", help="top cell, when the GDS has more than one")
-    parser.add_argument("--check", action="append", choices=sorted(CHECKS),
-                        help="a check to run, default every check")
+    parser.add_argument("--check", action="append", choices=sorted(CHECKS), required=True,
+                        help="a check to run; each applies to its own kind of cell, so one must be named")
     args = parser.parse_args(argv)
 
     try:
         layout, top = read_top(args.gds, args.cell)
         failed = False
-        for name in args.check or sorted(CHECKS):
+        for name in args.check:
             messages, summary = CHECKS[name](layout, top)
             for message in messages:
                 print(f"FAIL {message}")

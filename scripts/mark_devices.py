@@ -1,15 +1,10 @@
 import argparse
-import os
 import sys
 
 import klayout.db as db
 
-IND = (27, 0)
-IND_PIN = (27, 2)
-IND_TEXT = (27, 25)
-TEXT = (63, 0)
-TOPMETAL2 = (134, 0)
-TOPMETAL2_LABEL = (134, 25)
+from kit_layers import IND, IND_PIN, IND_TEXT, TEXT, TOPMETAL2, TOPMETAL2_LABEL, InputError, read_gds
+
 PIN_DEPTH_UM = 1.0
 TERMINALS = ("LA", "LB")
 
@@ -19,14 +14,10 @@ class MarkError(Exception):
 
 
 def read_layout(path):
-    if not os.path.isfile(path):
-        raise MarkError(f"no GDS at {path}")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise MarkError(f"{path} is not a readable GDS: {error}") from error
-    return layout
+        return read_gds(path)
+    except InputError as error:
+        raise MarkError(str(error)) from error
 
 
 def layer(layout, spec):

@@ -11,7 +11,7 @@ exec $python [file join $test_dir cases guard_ring make_cases.py] $ring_cases
 
 proc check_layout {gds args} {
     global python root
-    run_status $python [file join $root scripts check_layout.py] $gds {*}$args
+    run_status $python [file join $root scripts check_layout.py] $gds --check guard_ring {*}$args
 }
 
 proc ring_case {name args} {
@@ -68,6 +68,11 @@ test guard-ring-wrong-cell {a cell name that the GDS lacks fails} -body {
     lassign [ring_case closed --cell nokit_cell] status output
     list $status [string match {*has no cell nokit_cell*} $output]
 } -result {2 1}
+
+test guard-ring-no-check {a run that names no check fails} -body {
+    global python root ring_cases
+    lindex [run_status $python [file join $root scripts check_layout.py] [file join $ring_cases closed.gds]] 0
+} -result 2
 
 test guard-ring-unknown-check {an unknown check name fails} -body {
     lindex [ring_case closed --check nothing] 0

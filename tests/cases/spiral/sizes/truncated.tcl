@@ -1,0 +1,2 @@
+# name        turns  d (um)  w (um)  s (um)
+spiral_1_40   {turns 1 d 40  w 8 s 4}
