@@ -34,7 +34,7 @@ L and C leave out the leads. Each lead runs 34 um beyond the outer turn, which a
 
 models/spiral.lib defines `.subckt inductor2 LA LB SUB` with w, s, d, nr_r, cox_scale (default 1) and lext (default 0). L is the modified Wheeler expression for a square spiral from Simple Accurate Expressions for Planar Spiral Inductances (Mohan, Hershenson, Boyd and Lee), with K1 = 2.34 and K2 = 2.75. R is the TopMetal2 sheet resistance times the centre-line length over w. Half of the oxide capacitance sits at each end.
 
-`scripts/spiral_tech.tcl` reads the constants from the kit's files and writes models/spiral_tech.lib and data/topmetal2.tcl. The sheet resistance is 11, 15 and 7 mohm/sq from the typical, high and low variants of the Magic extraction rules, and the model picks one from the rsh_rppd that the kit's res_typ, res_wcs or res_bcs section sets. The kit's comments give 14.5 and 7.5 for the corners, which Magic rounds to whole milliohms. A run without a res section, or with rsh_rppd more than halfway beyond the outer sections, fails rather than picking one. The area and edge capacitance to substrate are 3.233 aF/um2 and 31.175 aF/um.
+`scripts/spiral_tech.tcl` reads the constants from the kit's files and writes models/spiral_tech.lib and data/topmetal2.tcl. The sheet resistance is 11, 15 and 7 mohm/sq from the typical, high and low variants of the Magic extraction rules, and the model picks one from the rsh_rppd that the kit's res_typ, res_wcs or res_bcs section sets. The kit's comments give 14.5 and 7.5 for the corners, which Magic rounds to whole milliohms. A run without a res section, or with rsh_rppd more than halfway beyond the outer sections, fails rather than picking one. The kit's _mismatch sections keep rsh_rppd at its section's value, but its _stat sections draw it with a sigma of 3.3%, so a run on those lands on a corner's sheet resistance and fails beyond about 1.5 sigma. The area and edge capacitance to substrate are 3.233 aF/um2 and 31.175 aF/um.
 
 ### Capacitance
 
