@@ -33,7 +33,7 @@ First review
      - blocker
      - ``inductor2 LA LB SUB`` with SUB on VSS, and both terminals leave the IND area on TopMetal2.
      - signoff lvs on one spiral leaf as its own cell
-     - closed for the leaves. Seven spiral leaves with TopMetal2 terminals, PWell.block and a ptap tie pass drc, lvs and pex as their own cells in ``signoff run signoff/lna.toml --only drc,lvs,pex``, and the kit's deck extracts each one's drawn w, s, d and nr_r. The LNA is not tiled yet.
+     - closed for the leaves. Seven spiral leaves with TopMetal2 terminals, PWell.block and a ptap tie pass drc, lvs and pex as their own cells in the timed CI run at 5772e2b below, and the kit's deck extracts each one's drawn w, s, d and nr_r. The LNA is not tiled yet.
    * - DR4
      - With the source resistor and the 4kTRs reference both at the bench temperature, a true NF of 5.65 dB at ss_hot prints as 5.00 dB.
      - major
@@ -51,7 +51,7 @@ First review
      - blocker
      - pex.tcl traces each spiral from LA to LB, writes no device where the path breaks and takes sizes from the leaf's catalogue entry. The own continuity check stands in where the deck misses, with a 'tool:' row.
      - the spiral_underpass and spiral_via fault entries for lvs, pex and the continuity check
-     - confirmed and covered by the own check. On spiral_3_100 the kit's deck still extracts the inductor with the inner crossunder gone and with only its cuts gone (``signoff run --only faults``). ``make check`` catches both, and the own extraction writes no inductor, which signoff reports as an error that its faults check does not count. The three uncaught entries stand in signoff/pending with 'tool:' rows. pex.tcl for the LNA is not written yet.
+     - confirmed and covered by the own check. On spiral_3_100 the kit's deck still extracts the inductor with the inner crossunder gone and with only its cuts gone (the faults group of the timed CI run at 5772e2b). ``make check`` catches both, and the own extraction writes no inductor, which signoff reports as an error that its faults check does not count. The three uncaught entries stand in signoff/pending with 'tool:' rows. pex.tcl for the LNA is not written yet.
    * - DR7
      - With M1 halved the sizer exited non-zero, make stopped before tiling, and the fault was judged on a stale layout.
      - major
@@ -110,6 +110,9 @@ Timed CI runs
    * - bias block, op and start-up benches, study/bias_block and its fresh-run test
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main, HOME an empty folder
      - 6 min 12 s (make, make test with 220 tests and four listed misses, and signoff run with one fault entry). Most of it is the start-up runs and the study's fresh run.
+   * - seven spiral leaves through drc, lvs and pex, their model, marks, own extraction and continuity check, and five spiral fault entries
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at 5772e2b, HOME an empty folder
+     - 6 min 44 s (make, make test with 319 tests and four listed misses, and signoff run with six fault entries, of which the faults group took 37 s)
 
 Second round: the bias and headroom change
 ------------------------------------------
