@@ -121,6 +121,33 @@ def labelled_pins(layout, top, ind_polygon):
     return pins_found
 
 
+def free_ends(piece, joined):
+    """The end faces of a line drawn as piece that no cut or pin in joined
+    reaches. An end face is an edge between two convex corners, no longer
+    than about the line's width."""
+    points = list(piece.each_point_hull())
+    count = len(points)
+    area2 = sum(points[i].x * points[(i + 1) % count].y - points[(i + 1) % count].x * points[i].y
+                for i in range(count))
+    width = 2 * piece.area() / piece.perimeter()
+
+    def convex(i):
+        before, here, after = points[i - 1], points[i], points[(i + 1) % count]
+        turn = (here.x - before.x) * (after.y - here.y) - (here.y - before.y) * (after.x - here.x)
+        return turn * area2 > 0
+
+    ends = []
+    for i in range(count):
+        start, stop = points[i], points[(i + 1) % count]
+        edge = db.Edge(start, stop)
+        if not (convex(i) and convex((i + 1) % count)) or edge.length() > 1.5 * width:
+            continue
+        reach = db.Region(edge.bbox().enlarged(round(edge.length()), round(edge.length())))
+        if (reach & joined).is_empty():
+            ends.append(edge)
+    return ends
+
+
 def check_spiral_path(layout, top):
     """TopMetal2, TopVia2 and TopMetal1 inside each IND area join LA to LB."""
     ind = flat(layout, top, IND)
@@ -180,6 +207,12 @@ def check_spiral_path(layout, top):
             if joins < 2:
                 messages.append(f"spiral_path: the break is at the {kind} at {um(layout, piece.bbox())}, "
                                 f"which joins {joins} other piece(s) or terminal(s) and must join 2")
+                if kind == "TopMetal2":
+                    joined = area_cuts.interacting(db.Region(piece))
+                    for pin in pins.values():
+                        joined += pin
+                    for end in free_ends(piece, joined):
+                        messages.append(f"spiral_path: that TopMetal2 ends unjoined at {um(layout, end.bbox())}")
     summary = f"spiral_path: {ind.count()} IND area(s)"
     return messages, summary
 

@@ -397,6 +397,25 @@ foreach {fault breaks} {
     } -result [list 1 {{(-112.000, -112.000; 112.000, 112.000)}} [lsort $breaks]]
 }
 
+# The free ends face each other across the open: at the bottom crossing for
+# the crossunder, 4 um either side of the jog, and across the slot for the
+# outer turn.
+proc spiral_layout_free_ends {output} {
+    lsort [lmap {- place} [regexp -all -inline -line \
+        {^FAIL spiral_path: that TopMetal2 ends unjoined at (\(.*?\)) um$} $output] {set place}]
+}
+
+foreach {fault ends} {
+    spiral_underpass_open {{(-8.000, -58.000; -8.000, -50.000)} {(8.000, -70.000; 8.000, -62.000)}}
+    spiral_via_open       {{(-8.000, -58.000; -8.000, -50.000)} {(8.000, -70.000; 8.000, -62.000)}}
+    spiral_outer_open     {{(74.000, 0.000; 82.000, 0.000)} {(74.000, 2.000; 82.000, 2.000)}}
+} {
+    test spiral-layout-path-ends-$fault "the spiral path check names the free ends of the TopMetal2 at the open of $fault" -body {
+        lassign [spiral_layout_check [spiral_layout_fault $fault]] status output
+        list $status [spiral_layout_free_ends $output]
+    } -result [list 1 [lsort $ends]]
+}
+
 test spiral-layout-path-catalogue "every leaf of the catalogue passes the spiral path check" -body {
     set failures {}
     set names [dict keys [spiral_layout_catalogue]]

@@ -110,7 +110,7 @@ The sizes file is a Tcl dict in the form that the sizer will write, for example 
 `scripts/check_layout.py GDS --check NAME` (KLayout Python, run with `$PYTHON_EXE`) makes the checks that the kit's DRC deck does not. Each check applies to its own kind of cell, so at least one must be named. It exits 1 on a violation and prints its place, and 2 when the input cannot be checked (no check named, no GDS, an unreadable one, a missing cell, or nothing of the check's kind, such as no NMOS gate or no IND area).
 
 - guard_ring: every NMOS gate lies inside a closed loop of p+ Activ and inside a closed loop of Metal1 that touches it. An open ring is reported near its gap.
-- spiral_path: inside each IND area, TopMetal2, TopVia2 and TopMetal1 join the pin labelled LA to the pin labelled LB. Overlap without a TopVia2 cut joins nothing, and every piece that joins fewer than two others or terminals is reported as the place of the break.
+- spiral_path: inside each IND area, TopMetal2, TopVia2 and TopMetal1 join the pin labelled LA to the pin labelled LB. Overlap without a TopVia2 cut joins nothing, and every piece that joins fewer than two others or terminals is reported, with each end face of its TopMetal2 that no cut or pin reaches, as the place of the break.
 
 `make check` runs guard_ring on the arrays and spiral_path on the spirals.
 

@@ -60,6 +60,6 @@ There is no substrate loss, no capacitance between turns, no skin effect and no 
 
 ## Continuity
 
-`scripts/check_layout.py --check spiral_path` takes each IND area, makes each TopMetal2 and TopMetal1 piece inside it a node and each TopVia2 cut inside both an edge, and fails unless LA's pin reaches LB's. Overlap without a cut joins nothing. On a failure it names every piece that joins fewer than two others or terminals, which is where the path breaks.
+`scripts/check_layout.py --check spiral_path` takes each IND area, makes each TopMetal2 and TopMetal1 piece inside it a node and each TopVia2 cut inside both an edge, and fails unless LA's pin reaches LB's. Overlap without a cut joins nothing. On a failure it names every piece that joins fewer than two others or terminals, and each end face of such a TopMetal2 piece that no cut or pin reaches, which is where the path breaks.
 
 The kit's LVS deck takes TopMetal2 and TopMetal1 merged, without their vias, as the inductor's core. With three turns the other crossing keeps that core in one piece, so it still finds the inductor when an inner crossunder is gone or has lost its cuts. The fault entries in signoff/lna.toml plant both on spiral_3_100 (tests/faults/spiral_underpass_open.patch and spiral_via_open.patch). The continuity check catches both, and the lvs entries stay open with 'tool:' rows in signoff/pending. The pex entry stays open too, because signoff reports the broken spiral's extraction as an error rather than a failure, and its faults check counts only a failure.
