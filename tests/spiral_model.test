@@ -124,6 +124,18 @@ test spiral-model-wheeler-by-hand "L of n=3, d=100u, w=8u, s=4u is the modified 
     list [spiral_off [spiral::inductance 3 100e-6 8e-6 4e-6] $expected 0.1] [format %.4g $expected]
 } -result {ok 2.096e-09}
 
+# RESISTANCE AND CAPACITANCE BY HAND
+# Path 4*3*(100 + 8) + 4*(8 + 4)*3*2 = 1584 um at 11 mohm/sq over 8 um. The
+# plate is 164^2 - 100^2 = 16896 um2 with edges of 4*(164 + 100) = 1056 um.
+test spiral-model-resistance-by-hand "R of n=3, d=100u, w=8u, s=4u at res_typ is 11 mohm/sq over 1584 um by 8 um" -body {
+    spiral_off [spiral::resistance 3 100e-6 8e-6 4e-6 typ] [expr {0.011 * 1584 / 8.0}] 0.1
+} -result ok
+
+test spiral-model-capacitance-by-hand "C of n=3, d=100u, w=8u, s=4u is the plate and its outer and inner edges" -body {
+    set expected [expr {(3.233 * 16896 + 31.175 * 1056) * 1e-18}]
+    list [spiral_off [spiral::capacitance 3 100e-6 8e-6 4e-6] $expected 0.1] [format %.4g $expected]
+} -result {ok 8.755e-14}
+
 # CURRENT SHEET EXPRESSION
 # The second closed form of the same paper, with its square coefficients.
 # Twice and half the Wheeler value must fall outside the band.
