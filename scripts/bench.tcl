@@ -1,4 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root lib]
+package require textfile
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 set name_pattern {^[A-Za-z_][A-Za-z0-9_]*$}
 set usage "usage: tclsh scripts/bench.tcl -deck DECK -dut NETLIST \[-dut NETLIST\]... -dir RUNDIR\
@@ -16,19 +18,6 @@ proc fail {reasons log} {
     }
     puts stderr "bench: see $log"
     exit 1
-}
-
-proc read_text {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        refuse "no $what at $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        refuse "the $what $path is empty"
-    }
-    return $text
 }
 
 proc is_number {text} {
@@ -96,7 +85,7 @@ proc check_blocks {text path} {
 # CORNERS OF THE LOCK
 # Only the [[corner]] tables are read, and each of them strictly.
 proc lock_corners {path} {
-    set text [read_text $path "lock file"]
+    set text [textfile::read $path "lock file" refuse]
     set corners {}
     set current ""
     set number 0
@@ -349,10 +338,10 @@ foreach tool {stdbuf ngspice} {
 
 # DECK AND DUT
 set deck_path [file normalize [dict get $options deck]]
-set deck [read_text $deck_path deck]
+set deck [textfile::read $deck_path deck refuse]
 check_blocks $deck $deck_path
 foreach dut_path $dut_paths {
-    check_blocks [read_text $dut_path "DUT netlist"] $dut_path
+    check_blocks [textfile::read $dut_path "DUT netlist" refuse] $dut_path
 }
 
 set deck_lines [split $deck \n]

@@ -4,7 +4,7 @@ import sys
 import klayout.db as db
 
 from kit_layers import (ACTIV, GATPOLY, IND, IND_PIN, IND_TEXT, METAL1, NWELL, PSD, TOPMETAL1, TOPMETAL2,
-                        TOPVIA2, InputError, read_gds)
+                        TOPVIA2, InputError, read_gds, region)
 
 
 class CheckError(Exception):
@@ -33,15 +33,6 @@ def read_top(path, cell_name):
     return layout, top
 
 
-def flat(layout, top, layer):
-    index = layout.find_layer(*layer)
-    if index is None:
-        return db.Region()
-    region = db.Region(top.begin_shapes_rec(index))
-    region.merge()
-    return region
-
-
 def outline(polygon):
     """The polygon with its holes filled."""
     return db.Region(db.Polygon(list(polygon.each_point_hull())))
@@ -60,12 +51,12 @@ def centre_line(polygon):
 def check_guard_ring(layout, top):
     """Every NMOS gate lies inside a closed loop of p+ Activ and inside a closed
     loop of Metal1 that touches that Activ loop."""
-    nwell = flat(layout, top, NWELL)
-    activ = flat(layout, top, ACTIV)
-    psd = flat(layout, top, PSD)
-    gates = (activ & flat(layout, top, GATPOLY)) - psd - nwell
+    nwell = region(layout, top, NWELL)
+    activ = region(layout, top, ACTIV)
+    psd = region(layout, top, PSD)
+    gates = (activ & region(layout, top, GATPOLY)) - psd - nwell
     ptap = (activ & psd) - nwell
-    metal1 = flat(layout, top, METAL1)
+    metal1 = region(layout, top, METAL1)
     if gates.is_empty():
         raise CheckError(f"{top.name} holds no NMOS gate, so there is no array to check")
 
@@ -107,7 +98,7 @@ def check_guard_ring(layout, top):
 # SPIRAL PATH
 def labelled_pins(layout, top, ind_polygon):
     """The IND.pin shapes inside one IND area, keyed by their IND.text."""
-    pins = flat(layout, top, IND_PIN) & db.Region(ind_polygon)
+    pins = region(layout, top, IND_PIN) & db.Region(ind_polygon)
     pins_found = {}
     index = layout.find_layer(*IND_TEXT)
     texts = db.Texts() if index is None else db.Texts(top.begin_shapes_rec(index))
@@ -150,11 +141,11 @@ def free_ends(piece, joined):
 
 def check_spiral_path(layout, top):
     """TopMetal2, TopVia2 and TopMetal1 inside each IND area join LA to LB."""
-    ind = flat(layout, top, IND)
+    ind = region(layout, top, IND)
     if ind.is_empty():
         raise CheckError(f"{top.name} holds no IND area, so there is no spiral to check")
-    topmetal2 = flat(layout, top, TOPMETAL2)
-    topmetal1 = flat(layout, top, TOPMETAL1)
+    topmetal2 = region(layout, top, TOPMETAL2)
+    topmetal1 = region(layout, top, TOPMETAL1)
     cuts = db.Region(top.begin_shapes_rec(layout.find_layer(*TOPVIA2))) \
         if layout.find_layer(*TOPVIA2) is not None else db.Region()
 

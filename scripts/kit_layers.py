@@ -31,3 +31,14 @@ def read_gds(path):
     except RuntimeError as error:
         raise InputError(f"{path} is not a readable GDS: {error}") from error
     return layout
+
+
+def region(layout, cell, spec, recursive=True):
+    """The merged shapes of one layer in cell, with or without its subcells."""
+    index = layout.find_layer(*spec)
+    if index is None:
+        return db.Region()
+    shapes = cell.begin_shapes_rec(index) if recursive else cell.shapes(index)
+    merged = db.Region(shapes)
+    merged.merge()
+    return merged

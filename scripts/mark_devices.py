@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-from kit_layers import IND, IND_PIN, IND_TEXT, TEXT, TOPMETAL2, TOPMETAL2_LABEL, InputError, read_gds
+from kit_layers import IND, IND_PIN, IND_TEXT, TEXT, TOPMETAL2, TOPMETAL2_LABEL, InputError, read_gds, region
 
 PIN_DEPTH_UM = 1.0
 TERMINALS = ("LA", "LB")
@@ -24,15 +24,6 @@ def layer(layout, spec):
     return layout.layer(*spec)
 
 
-def cell_region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    region = db.Region(cell.shapes(index))
-    region.merge()
-    return region
-
-
 def terminal_labels(layout, cell):
     index = layout.find_layer(*TOPMETAL2_LABEL)
     found = {}
@@ -51,14 +42,14 @@ def terminal_labels(layout, cell):
 # One spiral leaf: IND.pin on each terminal where it crosses into the IND
 # area, IND.text naming it, and the TEXT that names the device.
 def mark_cell(layout, cell):
-    if not cell_region(layout, cell, IND_PIN).is_empty():
+    if not region(layout, cell, IND_PIN, recursive=False).is_empty():
         raise MarkError(f"{cell.name} already holds IND.pin shapes")
-    ind = cell_region(layout, cell, IND)
+    ind = region(layout, cell, IND, recursive=False)
     if ind.count() != 1:
         raise MarkError(f"{cell.name} holds {ind.count()} IND areas, and a spiral leaf must hold one")
     depth = round(PIN_DEPTH_UM / layout.dbu)
     band = ind - ind.sized(-depth)
-    topmetal2 = cell_region(layout, cell, TOPMETAL2)
+    topmetal2 = region(layout, cell, TOPMETAL2, recursive=False)
     labels = terminal_labels(layout, cell)
     for name in TERMINALS:
         if name not in labels:

@@ -409,6 +409,7 @@ foreach {fault ends} {
     spiral_underpass_open {{(-8.000, -58.000; -8.000, -50.000)} {(8.000, -70.000; 8.000, -62.000)}}
     spiral_via_open       {{(-8.000, -58.000; -8.000, -50.000)} {(8.000, -70.000; 8.000, -62.000)}}
     spiral_outer_open     {{(74.000, 0.000; 82.000, 0.000)} {(74.000, 2.000; 82.000, 2.000)}}
+    spiral_outer_slit     {{(74.000, 0.000; 82.000, 0.000)} {(74.000, 0.010; 82.000, 0.010)}}
 } {
     test spiral-layout-path-ends-$fault "the spiral path check names the free ends of the TopMetal2 at the open of $fault" -body {
         lassign [spiral_layout_check [spiral_layout_fault $fault]] status output

@@ -76,46 +76,45 @@ for set in startup no_startup; do
 done
 
 # SIMULATIONS
-# one ngspice thread and one folder a run
+# one ngspice thread and one folder a run; each run leaves its figures as one
+# line of key=value pairs
+bench_run() {
+    local out=$1 line=$2 figures=$3
+    shift 3
+    mkdir -p "$out"
+    if tclsh scripts/bench.tcl "$@" -dir "$out" -expect "$figures" > "$out/figures.txt" 2> "$out/error.txt"; then
+        printf '%s' "$line" > "$out/line.txt"
+        awk -v names="$figures" 'BEGIN {split(names, list, ","); for (i in list) wanted[list[i]] = 1}
+            ($1 in wanted) && $2 == "=" {printf " %s=%s", $1, $3}' "$out/figures.txt" >> "$out/line.txt"
+        echo >> "$out/line.txt"
+    else
+        echo "run $(basename "$(dirname "$out")") $(basename "$out") failed: $(cat "$out/error.txt")" >&2
+        return 1
+    fi
+}
 run_one() {
     local set=$1 run=$2 process=$3 res=$4 temp=$5 vdd=$6 seed=$7
     local netlist=$run_dir/attempt3/bias.spice
     case $set in mismatch_*) ;; *) netlist=$run_dir/$set/bias.spice ;; esac
     local mismatch=()
     [ "$seed" = 0 ] || mismatch=(-mismatch -seed "$seed")
-    local out=$run_dir/$set/$run
-    mkdir -p "$out"
-    if tclsh scripts/bench.tcl -deck study/bias_block/corner.sp \
-        -dut cells/stack_dc.spice -dut "$netlist" -dir "$out" \
-        -process "$process" -res "$res" -cap "$res" -temp "$temp" -vdd "$vdd" "${mismatch[@]}" \
-        -expect istack_ma,ibias_ma,vds1_mv,vds_mb1_mv,vdss1_mv,vg_mb1_mv,sat_mv > "$out/figures.txt" 2> "$out/error.txt"; then
-        printf 'run=%s process=%s res=%s temp=%s vdd=%s seed=%s' "$run" "$process" "$res" "$temp" "$vdd" "$seed" > "$out/line.txt"
-        awk '$1 ~ /^(istack_ma|ibias_ma|vds1_mv|vds_mb1_mv|vdss1_mv|vg_mb1_mv|sat_mv)$/ && $2 == "=" {printf " %s=%s", $1, $3}' "$out/figures.txt" >> "$out/line.txt"
-        echo >> "$out/line.txt"
-    else
-        echo "run $set $run failed: $(cat "$out/error.txt")" >&2
-        return 1
-    fi
+    bench_run "$run_dir/$set/$run" \
+        "run=$run process=$process res=$res temp=$temp vdd=$vdd seed=$seed" \
+        istack_ma,ibias_ma,vds1_mv,vds_mb1_mv,vdss1_mv,vg_mb1_mv,sat_mv \
+        -deck study/bias_block/corner.sp -dut cells/stack_dc.spice -dut "$netlist" \
+        -process "$process" -res "$res" -cap "$res" -temp "$temp" -vdd "$vdd" "${mismatch[@]}"
 }
 start_one() {
     local set=$1 run=$2 process=$3 res=$4 temp=$5 vdd=$6 ramp=$7
     local netlist=$run_dir/attempt3/bias.spice
     [ "$set" = startup ] || netlist=$run_dir/no_startup_deck/cells/bias.spice
-    local out=$run_dir/$set/$run
-    mkdir -p "$out"
-    if tclsh scripts/bench.tcl -deck benches/startup.sp \
-        -dut cells/stack_dc.spice -dut "$netlist" -dir "$out" \
-        -process "$process" -res "$res" -cap "$res" -temp "$temp" -vdd "$vdd" -param ramp="$ramp" \
-        -expect startup_ratio,startup_ns > "$out/figures.txt" 2> "$out/error.txt"; then
-        printf 'run=%s process=%s res=%s temp=%s vdd=%s ramp=%s' "$run" "$process" "$res" "$temp" "$vdd" "$ramp" > "$out/line.txt"
-        awk '$1 ~ /^(startup_ratio|startup_ns)$/ && $2 == "=" {printf " %s=%s", $1, $3}' "$out/figures.txt" >> "$out/line.txt"
-        echo >> "$out/line.txt"
-    else
-        echo "run $set $run failed: $(cat "$out/error.txt")" >&2
-        return 1
-    fi
+    bench_run "$run_dir/$set/$run" \
+        "run=$run process=$process res=$res temp=$temp vdd=$vdd ramp=$ramp" \
+        startup_ratio,startup_ns \
+        -deck benches/startup.sp -dut cells/stack_dc.spice -dut "$netlist" \
+        -process "$process" -res "$res" -cap "$res" -temp "$temp" -vdd "$vdd" -param ramp="$ramp"
 }
-export -f run_one start_one
+export -f bench_run run_one start_one
 export run_dir
 xargs -P "$workers" -L 1 bash -c 'run_one "$@"' _ < "$jobs"
 xargs -P "$workers" -L 1 bash -c 'start_one "$@"' _ < "$startup_jobs"

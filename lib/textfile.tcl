@@ -1,0 +1,20 @@
+package provide textfile 1.0
+
+namespace eval textfile {}
+
+# The whole text of a file. A missing, unreadable or empty file is handed to
+# the caller's refusal command with a message that names it.
+proc textfile::read {path what refusal} {
+    if {![file isfile $path] || ![file readable $path]} {
+        uplevel 1 [list {*}$refusal "no $what at $path"]
+        return -code error "no $what at $path"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    if {[string trim $text] eq ""} {
+        uplevel 1 [list {*}$refusal "the $what $path is empty"]
+        return -code error "the $what $path is empty"
+    }
+    return $text
+}
