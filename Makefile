@@ -10,12 +10,13 @@ ARRAY_GDS := $(foreach cell,$(ARRAYS),build/$(cell)/$(cell).gds)
 SPIRALS := $(sort $(basename $(notdir $(wildcard leaves/spiral_*.mag))))
 SPIRAL_GDS := $(foreach cell,$(SPIRALS),build/spirals/$(cell).gds)
 SPIRAL_PEX := $(foreach cell,$(SPIRALS),build/spirals/$(cell)_extracted.spice)
+DEVICE_TABLES := build/data/sg13_lv_nmos.tcl build/data/sg13_lv_pmos.tcl
 
-.PHONY: all arrays spirals leaves check test signoff drc lvs bias-study clean
+.PHONY: all arrays spirals tables leaves device-tables check test signoff drc lvs bias-study clean
 .SECONDEXPANSION:
 .SECONDARY:
 
-all: arrays spirals
+all: arrays spirals tables
 
 arrays: $(ARRAY_GDS)
 
@@ -36,6 +37,17 @@ build/spirals/%.gds: build/spirals/%_magic.gds scripts/mark_devices.py scripts/k
 
 build/spirals/%_extracted.spice: build/spirals/%.gds leaves/%.mag leaves/spirals.tcl scripts/pex_spiral.tcl scripts/check_layout.py scripts/kit_layers.py
 	$(MAGIC) scripts/pex_spiral.tcl $* $< $@ > build/spirals/$*.pex.log 2>&1 || { cat build/spirals/$*.pex.log; exit 1; }
+
+# DEVICE TABLES
+# signoff holds the committed tables in data/ equal to these ([[rebuilt]]).
+tables: $(DEVICE_TABLES)
+
+$(DEVICE_TABLES) &: scripts/device_table.tcl scripts/bench.tcl spec/uwb_lna.tcl lib/lnaspec.tcl lib/textfile.tcl
+	tclsh scripts/device_table.tcl -out build/data -dir build/device_table
+
+# Rewrites data/sg13_lv_nmos.tcl and data/sg13_lv_pmos.tcl.
+device-tables:
+	tclsh scripts/device_table.tcl
 
 # Rewrites the spiral leaves, their catalogue and their schematics from leaves/spiral_sizes.tcl.
 leaves:

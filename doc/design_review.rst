@@ -21,7 +21,7 @@ First review
      - blocker
      - Every capacitance in the device tables comes from AC gate and drain currents.
      - a test that holds one table point to a separate AC deck within 5%
-     - open, the tables are not built
+     - closed for the tables. scripts/device_table.tcl takes Cgs, Cgd and Cdb from the AC gate and drain currents at 1 GHz. At tt and VGS = VDS = 0.6 V the table gives Cgs of 32.36 fF and gm of 8.51 mS for 40 um, and the separate deck tests/cases/device/ac_point.sp (gate and drain driven together at 2.4 GHz, gm from two operating points 10 mV apart) gives 32.38 fF and 8.52 mS. The operating-point cgg of the same run is 14.8 fF, 54% below that Cgs. tests/device_table.test holds both to 5% and shows that cgg would fail.
    * - DR2
      - The first-cut input network gives S11 of -5.7 dB at 3.1 GHz and -1.0 dB at 10.6 GHz, with every closed-form condition met, because the Miller admittance of Cgd and the return point of RFB were left out.
      - blocker
@@ -69,7 +69,7 @@ First review
      - major
      - Tables for every corner at VDS of 0.4 V and 0.6 V and VSB of 0 V and 0.5 V. A missing corner stops the sizer. M2's gate follows a replica, with an isolated p-well as the fallback.
      - the sizer's headroom check at ss_hot, and a test that a missing corner fails
-     - open, and case S1 below shows that the budget itself does not close
+     - the tables half is covered. data/sg13_lv_nmos.tcl and data/sg13_lv_pmos.tcl hold every locked corner and both crossings at VDS of 0.3 V, 0.4 V and 0.6 V and VSB of 0 V, 0.5 V and 0.75 V, and the reader stops with the corner's name when one is missing (tests/device_reader.test). At 25 uA/um a VSB of 0.5 V adds 51 mV to 55 mV to VGS (Device tables at the corners, below). The sizer's headroom check is not built, and case S1 below shows that the budget itself does not close.
    * - DR10
      - A resistor-fed mirror gives 3.79 mA at ss_hot, and the best of about 100,000 value sets then reached 10.3 dB of S21.
      - blocker
@@ -81,7 +81,7 @@ First review
      - major
      - The corner ff_hot is in the lock.
      - spec:pdc at ff_hot
-     - open. The op bench is built and checked against a hand calculation (tests/bench.test), and spec:pdc waits for the LNA.
+     - open. At a fixed VGS of 0.6 V the tables give 10.63 mA for 240 um at ff_hot against 3.79 mA at ss_hot (Device tables at the corners, below), so the current must be set by the bias block and not by a gate voltage. The op bench is built and checked against a hand calculation (tests/bench.test), and spec:pdc waits for the LNA.
    * - DR12
      - The plan's own spiral model gives LD1 519 fF of oxide capacitance, so it self-resonates at 2.5 GHz, below the band.
      - major
@@ -94,6 +94,47 @@ First review
      - Each entry's build remakes only what its patch touches, and a whole run is timed on two cores before each layout change lands.
      - the timed CI run recorded here
      - in force. The runs of .ci/run are recorded below. The spiral entries rebuild only the patched leaf's GDS, marks and extraction, which takes seconds.
+
+Device tables at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures are printed by ``tclsh scripts/device_figures.tcl`` from the committed data/sg13_lv_nmos.tcl, which ``make device-tables`` wrote from 20 fingers of 2 um at L = 0.13 um. ID is that of 240 um at VGS = VDS = 0.6 V and VSB = 0. The VGS columns are the gate voltage that carries 25 uA/um (6 mA through 240 um) at VDS = 0.6 V. tests/device_table.test holds the ss_hot and ff_hot currents to a 120-finger device within 2%, and the ss_hot VGS columns to a sweep in 1 mV steps within 3 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ID, 240 um at 0.6 V
+     - VGS at VSB = 0
+     - VGS at VSB = 0.5 V
+     - body effect
+   * - tt
+     - 5.07 mA
+     - 0.617 V
+     - 0.671 V
+     - 54 mV
+   * - ss_hot
+     - 3.79 mA
+     - 0.648 V
+     - 0.701 V
+     - 53 mV
+   * - ff_cold
+     - 6.42 mA
+     - 0.593 V
+     - 0.647 V
+     - 54 mV
+   * - ff_hot
+     - 10.63 mA
+     - 0.529 V
+     - 0.584 V
+     - 55 mV
+   * - ss_cold (crossing)
+     - 1.62 mA
+     - 0.703 V
+     - 0.754 V
+     - 51 mV
+
+The crossing ff_hot_1v14 shares the ff_hot sweep, because VDD does not enter a device table. The fixed-VGS currents agree with the figures of the functionsizer architecture (Circuit, Device data) to the digits given there. The body effect at 25 uA/um lies at the low end of the 50 mV to 90 mV of DR9, and the sizer must take VGS2 at the true VSB of M2, which is its source voltage VDD - VGS2 (0.64 V at ff_hot in DR14). The tables therefore reach VSB = 0.75 V, and VDS = 0.3 V for the 0.30 V that VDS1 falls to in the cold ss crossings of study/bias_block.
 
 Timed CI runs
 ~~~~~~~~~~~~~

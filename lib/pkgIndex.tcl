@@ -1,2 +1,6 @@
 package ifneeded spiral 1.0 [list source [file join $dir spiral.tcl]]
 package ifneeded textfile 1.0 [list source [file join $dir textfile.tcl]]
+package ifneeded lnaspec 1.0 [list source [file join $dir lnaspec.tcl]]
+package ifneeded devicetable 1.0 [list source [file join $dir devicetable.tcl]]
+package ifneeded formulas 1.0 [list source [file join $dir formulas.tcl]]
+package ifneeded verifydoc 1.0 [list source [file join $dir verifydoc.tcl]]
