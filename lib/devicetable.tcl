@@ -150,6 +150,12 @@ proc devicetable::read {path} {
         if {[lsort $corner_keys] ne {data process temp}} {
             refuse $path "corner $name holds [join $corner_keys {, }], not process, temp, data"
         }
+        if {[dict get $corner process] ni {tt ss ff}} {
+            refuse $path "corner $name: process '[dict get $corner process]' is not tt, ss or ff"
+        }
+        if {![is_number [dict get $corner temp]]} {
+            refuse $path "corner $name: temp '[dict get $corner temp]' is not a number"
+        }
         if {![dict exists $table data [dict get $corner data]]} {
             refuse $path "corner $name names data [dict get $corner data], which the table lacks"
         }
@@ -159,11 +165,17 @@ proc devicetable::read {path} {
 
 # INTERPOLATION
 # The segment of a rising grid that holds x, and the weight of its upper end
+# A bias within 1 nV of an end is taken as that end, so that a value worked
+# out in floating point is not refused for its last digit.
 proc devicetable::segment {grid x what} {
     set last [expr {[llength $grid] - 1}]
-    if {$x < [lindex $grid 0] || $x > [lindex $grid end]} {
+    if {![is_number $x]} {
+        return -code error "$what '$x' is not a number"
+    }
+    if {$x < [lindex $grid 0] - 1e-9 || $x > [lindex $grid end] + 1e-9} {
         return -code error "$what $x V is outside [lindex $grid 0] V to [lindex $grid end] V"
     }
+    set x [expr {min(max($x, [lindex $grid 0]), [lindex $grid end])}]
     for {set index 0} {$index < $last - 1 && $x > [lindex $grid $index+1]} {incr index} {}
     set low [lindex $grid $index]
     set high [lindex $grid $index+1]
@@ -182,7 +194,7 @@ proc devicetable::condition {table corner} {
 proc devicetable::column {table corner quantity vds vsb} {
     variable quantities
     if {$quantity ni $quantities} {
-        return -code error "no quantity $quantity in a device table"
+        return -code error -errorcode {DEVICETABLE} "no quantity $quantity in a device table"
     }
     set condition [condition $table $corner]
     set where "[dict get $table device] table, corner $corner:"
@@ -224,9 +236,20 @@ proc devicetable::value {table corner quantity vgs vds vsb} {
 }
 
 # The VGS at which a quantity that rises with VGS (id_w) reaches a value
+# A target within a relative 1e-9 of an end of the column is taken as that end.
 proc devicetable::vgs_for {table corner quantity target vds vsb} {
+    if {![is_number $target]} {
+        return -code error -errorcode {DEVICETABLE} \
+            "[dict get $table device] table, corner $corner: $quantity target '$target' is not a number"
+    }
     set column [column $table $corner $quantity $vds $vsb]
     set grid [dict get $table vgs]
+    set margin [expr {1e-9 * max(abs([lindex $column 0]), abs([lindex $column end]))}]
+    if {abs($target - [lindex $column 0]) <= $margin} {
+        set target [lindex $column 0]
+    } elseif {abs($target - [lindex $column end]) <= $margin} {
+        set target [lindex $column end]
+    }
     for {set index 0} {$index < [llength $grid] - 1} {incr index} {
         set low [lindex $column $index]
         set high [lindex $column $index+1]

@@ -44,17 +44,23 @@ proc lnaspec::refuse {path message} {
     return -code error -errorcode {LNASPEC} "$path: $message"
 }
 
-# The file is evaluated with nothing but return and list defined, so it can
-# neither run a loop nor reach the file system.
+# The file is evaluated with every command but return and list hidden and
+# every namespace deleted, so it can neither run a loop nor reach the file
+# system. The command limit is a second guard.
 proc lnaspec::read {path} {
     set text [textfile::read $path "specification" [list lnaspec::ignore]]
     set safe [interp create -safe]
+    set count [$safe eval {info cmdcount}]
+    set children [$safe eval {namespace children ::}]
     foreach command [$safe eval {info commands}] {
-        if {$command ni {return list rename}} {
-            $safe eval [list rename $command {}]
+        if {$command ni {return list}} {
+            $safe hide $command
         }
     }
-    $safe eval {rename rename {}}
+    foreach child $children {
+        $safe invokehidden namespace delete $child
+    }
+    interp limit $safe command -value [expr {$count + 1000}]
     set code [catch {$safe eval $text} result]
     interp delete $safe
     if {$code} {
@@ -66,17 +72,18 @@ proc lnaspec::read {path} {
 proc lnaspec::ignore {message} {}
 
 # Pairs of a dict in the order written, so that a key given twice is seen.
-proc lnaspec::pairs {path where value} {
+# The prefix is the path of keys above, and the label names the dict.
+proc lnaspec::pairs {path prefix label value} {
     if {[catch {llength $value} count]} {
-        refuse $path "$where is not a Tcl list"
+        refuse $path "$label is not a Tcl list"
     }
     if {$count % 2} {
-        refuse $path "$where has a key without a value"
+        refuse $path "$label has a key without a value"
     }
     set seen {}
     foreach {key item} $value {
         if {$key in $seen} {
-            refuse $path "key [join [concat $where $key] .] is given twice"
+            refuse $path "key [join [concat $prefix [list $key]] .] is given twice"
         }
         lappend seen $key
     }
@@ -84,9 +91,9 @@ proc lnaspec::pairs {path where value} {
 }
 
 proc lnaspec::check_keys {path where value kinds} {
-    set name [expr {$where eq "" ? "the specification" : $where}]
+    set label [expr {$where eq "" ? "the specification" : "key [join $where .]"}]
     set result {}
-    foreach {key item} [pairs $path $name $value] {
+    foreach {key item} [pairs $path $where $label $value] {
         set full [join [concat $where $key] .]
         if {![dict exists $kinds $key]} {
             refuse $path "unknown key $full"
@@ -152,7 +159,10 @@ proc lnaspec::check_value {path key value kind} {
             if {$low <= 0} {
                 refuse $path "key $key: the lower edge $low is not above 0"
             }
-            if {$low >= $high} {
+            if {$low == $high} {
+                refuse $path "key $key: the band $low to $high has no width"
+            }
+            if {$low > $high} {
                 refuse $path "key $key: the band $low to $high is reversed"
             }
             return [list $low $high]
@@ -176,7 +186,7 @@ proc lnaspec::check_value {path key value kind} {
         }
         corners {
             set result {}
-            foreach {name item} [pairs $path "key $key" $value] {
+            foreach {name item} [pairs $path [list $key] "key $key" $value] {
                 if {![regexp $name_pattern $name]} {
                     refuse $path "key $key: corner name '$name' is not a plain identifier"
                 }
