@@ -31,6 +31,27 @@ proc run_status {args} {
     return [list -1 $output]
 }
 
+# A copy of a file with each old string replaced by its new one, written to
+# a scratch path. A string that does not stand exactly once in the file is an
+# error, so a case cannot silently stop being the case it names.
+proc write_variant {source target replacements} {
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    foreach {old new} $replacements {
+        set count [llength [regexp -all -indices -inline ***=$old $text]]
+        if {$count != 1} {
+            error "'$old' stands $count times in $source"
+        }
+        set text [string map [list $old $new] $text]
+    }
+    file mkdir [file dirname $target]
+    set channel [open $target w]
+    puts -nonewline $channel $text
+    close $channel
+    return $target
+}
+
 # LISTED MISSES
 # A test named in tests/misses.txt fails for a reason written there. Its
 # failure is printed but does not fail the run, and a listed test that passes

@@ -37,8 +37,10 @@ proc device_within {value expected percent} {
 }
 
 # ONE POINT AGAINST A SECOND DECK
-# Cgs by driving gate and drain together at 2.4 GHz, gm from two operating
-# points 10 mV apart, both at tt, VGS = VDS = 0.6 V, VSB = 0, W = 40 um.
+# At tt, VGS = VDS = 0.6 V, VSB = 0 and W = 40 um. Cgs comes from driving gate
+# and drain together at 2.4 GHz, Cgd from the gate alone less that, Cdd from a
+# drain driven by an AC current, and gm and gds from operating points 10 mV
+# apart.
 set device_point [device_run ac_point ac_point probe_40 tt]
 
 test device-table-cgs-ac "the table's Cgs/W at tt matches a separate AC deck within 5%" -body {
@@ -53,11 +55,45 @@ test device-table-gm "the table's gm at tt matches the slope of two operating po
     device_within $table $slope 5
 } -result ok
 
+test device-table-gds "the table's gds at tt matches the slope of two operating points 10 mV apart in VDS within 5%" -body {
+    set id_w [devicetable::value $device_nmos tt id_w 0.6 0.6 0]
+    set table [expr {[devicetable::value $device_nmos tt gds_id 0.6 0.6 0] * $id_w * 40e-6}]
+    set slope [expr {([dict get $device_point id_drain_high] - [dict get $device_point id_drain_low]) / 0.01}]
+    device_within $table $slope 5
+} -result ok
+
+test device-table-cgd "the table's Cgd/W at tt matches Cgg less Cgs of the separate deck within 5%" -body {
+    set table [expr {40e-6 * 1e-9 * [devicetable::value $device_nmos tt cgd_w 0.6 0.6 0]}]
+    device_within $table [expr {[dict get $device_point cgg_ac] - [dict get $device_point cgs_ac]}] 5
+} -result ok
+
+test device-table-cdb "the table's Cdb/W at tt matches a current-driven drain less Cgd within 5%" -body {
+    set table [expr {40e-6 * 1e-9 * [devicetable::value $device_nmos tt cdb_w 0.6 0.6 0]}]
+    set cgd [expr {[dict get $device_point cgg_ac] - [dict get $device_point cgs_ac]}]
+    device_within $table [expr {[dict get $device_point cdd_ac] - $cgd}] 5
+} -result ok
+
 test device-table-cgg-op "PSP's operating-point cgg would fail the same 5% comparison (DR1)" -body {
     set cgs [dict get $device_point cgs_ac]
     set cgg_op [dict get $device_point cgg_op]
     list [expr {[device_within $cgg_op $cgs 5] ne "ok"}] [expr {$cgg_op < 0.6 * $cgs}]
 } -result {1 1}
+
+# The PMOS table holds magnitudes, so its signs and its body sense are held
+# to a deck at VSG = VSD = 0.6 V with the bulk 0.5 V above the source.
+test device-table-pmos "the pmos table's ID, gm, gds and Cgs at tt and VSB 0.5 V match a separate deck within 5%" -body {
+    set run [device_run pmos_point pmos_point probe_pmos_40 tt]
+    set table [devicetable::read [file join $root data sg13_lv_pmos.tcl]]
+    set id_w [devicetable::value $table tt id_w 0.6 0.6 0.5]
+    set id [expr {$id_w * 40e-6}]
+    list [device_within $id [dict get $run id] 5] \
+        [device_within [expr {[devicetable::value $table tt gm_id 0.6 0.6 0.5] * $id}] \
+            [expr {([dict get $run id_high] - [dict get $run id_low]) / 0.01}] 5] \
+        [device_within [expr {[devicetable::value $table tt gds_id 0.6 0.6 0.5] * $id}] \
+            [expr {([dict get $run id_drain_high] - [dict get $run id_drain_low]) / 0.01}] 5] \
+        [device_within [expr {40e-6 * 1e-9 * [devicetable::value $table tt cgs_w 0.6 0.6 0.5]}] \
+            [dict get $run cgs_ac] 5]
+} -result {ok ok ok ok}
 
 # FIGURES FOR DR9 AND DR11
 test device-table-current-ss-hot "ID of 240 um at VGS 0.6 V and ss_hot matches a 120-finger device within 2%" -body {

@@ -3,7 +3,44 @@ namespace import ::tcltest::*
 
 lappend auto_path [file join $root lib]
 set spec_loading [list [catch {package require lnaspec} message] $message]
-set spec_cases [file join $test_dir cases spec]
+set spec_cases [file join $scratch spec_cases]
+set spec_path [file join $root spec uwb_lna.tcl]
+
+# COPIES OF THE SPECIFICATION WITH ONE CHANGE
+# A brace inside a quoted string is escaped to keep the list balanced.
+set spec_variants {
+    band_equal {"band_ghz {3.1 10.6}" "band_ghz {3.1 3.1}"}
+    band_reversed {"band_ghz {3.1 10.6}" "band_ghz {10.6 3.1}"}
+    stability_reversed {"stability_band_ghz {0.1 30}" "stability_band_ghz {30 0.1}"}
+    corner_and_crossing {"ss_cold     \{process ss vdd 1.14 temp -40" "ss_hot      \{process ss vdd 1.14 temp -40"}
+    corner_no_temp {"\{process tt vdd 1.2  temp 27  res" "\{process tt vdd 1.2  res"}
+    corner_twice {"ff_hot  {process ff vdd 1.26 temp 85  res bcs cap bcs}" "ff_hot  {process ff vdd 1.26 temp 85  res bcs cap bcs}\n        tt {process tt vdd 1.2 temp 40 res typ cap typ}"}
+    key_twice {"    lfeed_nh {0 1}\n" "    lfeed_nh {0 1}\n    vdd_v 1.14\n"}
+    key_twice_nested {"        delta_max 1\n" "        delta_max 1\n        k_min 1.2\n"}
+    mismatch_fraction {"mismatch_samples 20" "mismatch_samples 2.5"}
+    missing_key {"    vdd_v 1.2\n" ""}
+    missing_nested_key {"        nf_max_db 5\n" ""}
+    not_number {"s21_min_db 10" "s21_min_db ten"}
+    process_unknown {"ss_hot  \{process ss" "ss_hot  \{process xx"}
+    unknown_key {"    lfeed_nh {0 1}\n" "    lfeed_nh {0 1}\n    gain_db 12\n"}
+    unknown_nested_key {"        area_max_um2 600000\n" "        area_max_um2 600000\n        p1db_min_dbm -20\n"}
+    vdd_zero {"vdd_v 1.2" "vdd_v 0"}
+    exec_touch {"return \{" "exec touch spec_touched\nreturn \{"}
+    file_delete {"return \{" "file delete spec_victim\nreturn \{"}
+    namespaced_loop {"return \{" "::tcl::unsupported::timerate {} 50\nreturn \{"}
+    while_loop {"return \{" "while 1 {}\nreturn \{"}
+}
+file delete -force $spec_cases
+dict for {name replacements} $spec_variants {
+    write_variant $spec_path [file join $spec_cases $name.tcl] $replacements
+}
+close [open [file join $spec_cases empty.tcl] w]
+set channel [open $spec_path r]
+set spec_text [read $channel]
+close $channel
+set channel [open [file join $spec_cases truncated.tcl] w]
+puts -nonewline $channel [string range $spec_text 0 [string first "mismatch_samples" $spec_text]+11]
+close $channel
 
 test spec-package "lib/lnaspec.tcl loads" -body {
     set spec_loading
