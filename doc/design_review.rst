@@ -21,7 +21,7 @@ First review
      - blocker
      - Every capacitance in the device tables comes from AC gate and drain currents.
      - a test that holds one table point to a separate AC deck within 5%
-     - closed for the tables. scripts/device_table.tcl takes Cgs, Cgd and Cdb from the AC gate and drain currents at 1 GHz. At tt and VGS = VDS = 0.6 V the table gives Cgs of 32.36 fF and gm of 8.51 mS for 40 um, and the separate deck tests/cases/device/ac_point.sp (gate and drain driven together at 2.4 GHz, gm from two operating points 10 mV apart) gives 32.38 fF and 8.52 mS. The operating-point cgg of the same run is 14.8 fF, 54% below that Cgs. tests/device_table.test holds both to 5% and shows that cgg would fail.
+     - closed for the tables. scripts/device_table.tcl takes Cgs, Cgd and Cdb from the AC gate and drain currents at 1 GHz. At tt and VGS = VDS = 0.6 V the table gives Cgs of 32.36 fF and gm of 8.51 mS for 40 um, and the separate deck tests/cases/device/ac_point.sp (gate and drain driven together at 2.4 GHz, gm from two operating points 10 mV apart) gives 32.38 fF and 8.52 mS. The operating-point cgg of the same run is 14.8 fF, 54% below that Cgs. tests/device_table.test holds both to 5% and shows that cgg would fail. The same test holds gds, Cgd and Cdb of that point, and ID, gm, gds and Cgs of a PMOS point at VSB = 0.5 V, to separate decks within 5%.
    * - DR2
      - The first-cut input network gives S11 of -5.7 dB at 3.1 GHz and -1.0 dB at 10.6 GHz, with every closed-form condition met, because the Miller admittance of Cgd and the return point of RFB were left out.
      - blocker
