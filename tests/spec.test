@@ -249,7 +249,7 @@ proc spec_lock_tables {kind} {
 
 test spec-lock-corners "the corners are the locked corners" -body {
     set spec [lnaspec::read [file join $root spec uwb_lna.tcl]]
-    set misses {}
+    set spec_misses {}
     set names {}
     foreach corner [spec_lock_tables corner] {
         set name [dict get $corner name]
@@ -258,11 +258,11 @@ test spec-lock-corners "the corners are the locked corners" -body {
             set locked [expr {[dict exists $corner $key] ? [dict get $corner $key] : "typ"}]
             set ours [dict get $spec corners $name $key]
             if {[string is double -strict $locked] ? $ours != $locked : $ours ne $locked} {
-                lappend misses "$name $key $ours, locked $locked"
+                lappend spec_misses "$name $key $ours, locked $locked"
             }
         }
     }
-    list $names $misses
+    list $names $spec_misses
 } -result {{tt ss_hot ff_cold ff_hot} {}}
 
 test spec-lock-limits "the binding and stretch figures are the locked limits" -body {
@@ -275,7 +275,7 @@ test spec-lock-limits "the binding and stretch figures are the locked limits" -b
         flatness {stretch s21_ripple_max_db max} iip3 {stretch iip3_min_dbm min}
         area {stretch area_max_um2 max}
     }
-    set misses {}
+    set spec_misses {}
     foreach row [spec_lock_tables spec] {
         set name [dict get $row name]
         if {![dict exists $keys $name]} {
@@ -284,9 +284,9 @@ test spec-lock-limits "the binding and stretch figures are the locked limits" -b
         lassign [dict get $keys $name] group key bound
         set ours [dict get $spec $group $key]
         if {$ours != [dict get $row $bound]} {
-            lappend misses "$group.$key $ours, locked $name $bound [dict get $row $bound]"
+            lappend spec_misses "$group.$key $ours, locked $name $bound [dict get $row $bound]"
         }
         dict unset keys $name
     }
-    list [dict keys $keys] $misses
+    list [dict keys $keys] $spec_misses
 } -result {{} {}}
