@@ -154,6 +154,9 @@ Timed CI runs
    * - seven spiral leaves through drc, lvs and pex, their model, marks, own extraction and continuity check, and five spiral fault entries
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at 5772e2b, HOME an empty folder
      - 6 min 44 s (make, make test with 319 tests and four listed misses, and signoff run with six fault entries, of which the faults group took 37 s)
+   * - corner device tables, their reader, the specification reader, verify-doc and the cgs_factor fault entry
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at 3b155bc, HOME an empty folder
+     - 7 min 16 s (make with the device-table sweeps, make test with 439 tests and four listed misses, and signoff run with seven fault entries, of which the faults group took 42 s)
 
 Second round: the bias and headroom change
 ------------------------------------------
