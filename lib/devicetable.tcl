@@ -21,18 +21,9 @@ proc devicetable::is_number {text} {
 
 # Pairs of a dict in the order written, so that a key given twice is seen
 proc devicetable::pairs {path where value} {
-    if {[catch {llength $value} count]} {
-        refuse $path "$where is garbled: $count"
-    }
-    if {$count % 2} {
-        refuse $path "$where has a key without a value"
-    }
-    set seen {}
-    foreach {key item} $value {
-        if {$key in $seen} {
-            refuse $path "$where gives $key twice"
-        }
-        lappend seen $key
+    set fault [textfile::pair_fault $value $where "[string map {% %%} $where] gives %s twice"]
+    if {$fault ne ""} {
+        refuse $path $fault
     }
     return $value
 }

@@ -74,18 +74,10 @@ proc lnaspec::ignore {message} {}
 # Pairs of a dict in the order written, so that a key given twice is seen.
 # The prefix is the path of keys above, and the label names the dict.
 proc lnaspec::pairs {path prefix label value} {
-    if {[catch {llength $value} count]} {
-        refuse $path "$label is not a Tcl list"
-    }
-    if {$count % 2} {
-        refuse $path "$label has a key without a value"
-    }
-    set seen {}
-    foreach {key item} $value {
-        if {$key in $seen} {
-            refuse $path "key [join [concat $prefix [list $key]] .] is given twice"
-        }
-        lappend seen $key
+    set name [string map {% %%} [join $prefix .]]
+    set fault [textfile::pair_fault $value $label "key [string trimleft $name.%s .] is given twice"]
+    if {$fault ne ""} {
+        refuse $path $fault
     }
     return $value
 }

@@ -18,3 +18,23 @@ proc textfile::read {path what refusal} {
     }
     return $text
 }
+
+# Why a text is not a list of pairs with distinct keys, or an empty string
+# when it is one. The message of a repeated key is the format repeated with
+# the key put in for its %s.
+proc textfile::pair_fault {value label repeated} {
+    if {[catch {llength $value} count]} {
+        return "$label is garbled: $count"
+    }
+    if {$count % 2} {
+        return "$label has a key without a value"
+    }
+    set seen {}
+    foreach {key item} $value {
+        if {$key in $seen} {
+            return [format $repeated $key]
+        }
+        lappend seen $key
+    }
+    return ""
+}

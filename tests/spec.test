@@ -17,6 +17,7 @@ set spec_variants {
     corner_twice {"ff_hot  {process ff vdd 1.26 temp 85  res bcs cap bcs}" "ff_hot  {process ff vdd 1.26 temp 85  res bcs cap bcs}\n        tt {process tt vdd 1.2 temp 40 res typ cap typ}"}
     key_twice {"    lfeed_nh {0 1}\n" "    lfeed_nh {0 1}\n    vdd_v 1.14\n"}
     key_twice_nested {"        delta_max 1\n" "        delta_max 1\n        k_min 1.2\n"}
+    binding_odd {"        mismatch_samples 20\n" "        mismatch_samples 20\n        k_max\n"}
     mismatch_fraction {"mismatch_samples 20" "mismatch_samples 2.5"}
     missing_key {"    vdd_v 1.2\n" ""}
     missing_nested_key {"        nf_max_db 5\n" ""}
@@ -115,6 +116,10 @@ test spec-mismatch-fraction "a fractional number of mismatch samples is refused"
 
 # KEYS GIVEN TWICE
 # A top-level key and a corner are named as in the other refusals.
+test spec-binding-odd "a binding key without a value is refused" -body {
+    spec_refusal binding_odd.tcl
+} -result {binding_odd.tcl: key binding has a key without a value}
+
 test spec-key-twice "a top-level key given twice is refused by name" -body {
     spec_refusal key_twice.tcl
 } -result {key_twice.tcl: key vdd_v is given twice}
