@@ -10,11 +10,6 @@ proc formulas::width_for_current {current ucox vgs vt length} {
     expr {2.0 * $current * $length / ($ucox * ($vgs - $vt) ** 2)}
 }
 
-proc formulas::gate_source_capacitance {cox width length} {
-    variable cgs_factor
-    expr {$cgs_factor * $cox * $width * $length}
-}
-
 proc formulas::width_for_capacitance {cgs cox length} {
     variable cgs_factor
     expr {$cgs / ($cgs_factor * $cox * $length)}
@@ -23,10 +18,6 @@ proc formulas::width_for_capacitance {cgs cox length} {
 # RESONANCE
 proc formulas::resonance {inductance capacitance} {
     expr {1.0 / (2.0 * acos(-1) * sqrt($inductance * $capacitance))}
-}
-
-proc formulas::series_capacitance {first second} {
-    expr {$first * $second / double($first + $second)}
 }
 
 # FIGURE OF MERIT

@@ -2,7 +2,6 @@ package provide lnaspec 1.0
 package require textfile
 
 namespace eval lnaspec {
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable name_pattern {^[A-Za-z_][A-Za-z0-9_]*$}
 
     # KEYS AND THEIR KINDS
@@ -48,7 +47,7 @@ proc lnaspec::refuse {path message} {
 # every namespace deleted, so it can neither run a loop nor reach the file
 # system. The command limit is a second guard.
 proc lnaspec::read {path} {
-    set text [textfile::read $path "specification" [list lnaspec::ignore]]
+    set text [textfile::read $path "specification"]
     set safe [interp create -safe]
     set count [$safe eval {info cmdcount}]
     set children [$safe eval {namespace children ::}]
@@ -68,8 +67,6 @@ proc lnaspec::read {path} {
     }
     return [check_spec $path $result]
 }
-
-proc lnaspec::ignore {message} {}
 
 # Pairs of a dict in the order written, so that a key given twice is seen.
 # The prefix is the path of keys above, and the label names the dict.
@@ -100,13 +97,8 @@ proc lnaspec::check_keys {path where value kinds} {
     return $result
 }
 
-proc lnaspec::is_number {text} {
-    variable number_pattern
-    expr {[regexp $number_pattern $text] && abs(double($text)) <= 1.7976931348623157e308}
-}
-
 proc lnaspec::number {path key text} {
-    if {![is_number $text]} {
+    if {![textfile::is_number $text]} {
         refuse $path "key $key: '$text' is not a number"
     }
     return $text

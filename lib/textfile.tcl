@@ -1,22 +1,34 @@
 package provide textfile 1.0
 
-namespace eval textfile {}
+namespace eval textfile {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# A plain decimal number that fits a double
+proc textfile::is_number {text} {
+    variable number_pattern
+    expr {[regexp $number_pattern $text] && abs(double($text)) <= 1.7976931348623157e308}
+}
 
 # The whole text of a file. A missing, unreadable or empty file is handed to
-# the caller's refusal command with a message that names it.
-proc textfile::read {path what refusal} {
+# the caller's refusal command, if one is given, and raises an error, each
+# with a message that names it.
+proc textfile::read {path what {refusal {}}} {
     if {![file isfile $path] || ![file readable $path]} {
-        uplevel 1 [list {*}$refusal "no $what at $path"]
-        return -code error "no $what at $path"
+        set message "no $what at $path"
+    } else {
+        set channel [open $path r]
+        set text [::read $channel]
+        close $channel
+        if {[string trim $text] ne ""} {
+            return $text
+        }
+        set message "the $what $path is empty"
     }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
-    if {[string trim $text] eq ""} {
-        uplevel 1 [list {*}$refusal "the $what $path is empty"]
-        return -code error "the $what $path is empty"
+    if {[llength $refusal]} {
+        uplevel 1 [list {*}$refusal $message]
     }
-    return $text
+    return -code error $message
 }
 
 # Why a text is not a list of pairs with distinct keys, or an empty string

@@ -1,7 +1,6 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require textfile
-set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 set name_pattern {^[A-Za-z_][A-Za-z0-9_]*$}
 set usage "usage: tclsh scripts/bench.tcl -deck DECK -dut NETLIST \[-dut NETLIST\]... -dir RUNDIR\
 (-corner NAME | -process tt|ss|ff -vdd V -temp T -res typ|wcs|bcs -cap typ|wcs|bcs)\
@@ -18,14 +17,6 @@ proc fail {reasons log} {
     }
     puts stderr "bench: see $log"
     exit 1
-}
-
-proc is_number {text} {
-    global number_pattern
-    if {![regexp $number_pattern $text]} {
-        return 0
-    }
-    expr {abs(double($text)) <= 1.7976931348623157e308}
 }
 
 # Numbers are written as signoff writes them: integers bare, others in
@@ -114,7 +105,7 @@ proc lock_corners {path} {
             refuse "$path line $number: corner key $key is given twice"
         }
         if {$key in {vdd temp}} {
-            if {![regexp {^(\S+?)\s*(#.*)?$} $value -> value] || ![is_number $value]} {
+            if {![regexp {^(\S+?)\s*(#.*)?$} $value -> value] || ![textfile::is_number $value]} {
                 refuse "$path line $number: $key '$value' is not a number"
             }
         } elseif {![regexp {^"([^"\\]*)"\s*(#.*)?$} $value -> value]} {
@@ -198,7 +189,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
         if {[string tolower $name] in [string tolower [dict keys $params]]} {
             refuse "-param $name is given twice"
         }
-        if {![is_number $number]} {
+        if {![textfile::is_number $number]} {
             refuse "-param $name value '$number' is not a plain number"
         }
         dict set params $name $number
@@ -296,7 +287,7 @@ foreach part {res cap} {
 foreach {key low high range} {vdd 0 2 {above 0 V, up to 2 V} temp -55 150 {-55 C to 150 C}} {
     set value [set $key]
     set what [string trim "$where $key"]
-    if {![is_number $value]} {
+    if {![textfile::is_number $value]} {
         refuse "$what '$value' is not a plain number"
     }
     if {$value < $low || $value > $high || ($key eq "vdd" && $value == 0)} {
@@ -489,7 +480,7 @@ foreach line [split [string map [list \r \n] $text] \n] {
     }
     dict incr counts $name
     regexp {^(\S+)\s+((at|from|to|targ|trig)=\s*\S+\s*)+$} $value -> value
-    if {![is_number $value]} {
+    if {![textfile::is_number $value]} {
         lappend reasons "figure $name is '$value', not a finite number"
         continue
     }
@@ -512,7 +503,7 @@ if {[llength $temperatures] == 0} {
     lappend reasons "the deck ran no analysis"
 }
 foreach at [lsort -unique $temperatures] {
-    if {![is_number $at]} {
+    if {![textfile::is_number $at]} {
         lappend reasons "the log's temperature '$at' is not a number"
     } elseif {abs($at - $temp) > 0.01} {
         lappend reasons "the deck ran at [spice_number $at] C, not [spice_number $temp] C"

@@ -1,13 +1,8 @@
 # Run as: magic -dnull -noconsole -rcfile <kit magicrc> scripts/leaf_gds.tcl LEAF OUT
 # Writes the leaf leaves/LEAF.mag as the GDS file OUT.
 
-set script_index [lsearch -glob $argv *leaf_gds.tcl]
-set arguments [lrange $argv [expr {$script_index + 1}] end]
-if {$script_index < 0 || [llength $arguments] != 2} {
-    puts stderr "leaf_gds: usage: magic -dnull -noconsole -rcfile <kit magicrc> scripts/leaf_gds.tcl LEAF OUT"
-    exit 2
-}
-lassign $arguments leaf out
+source [file join [file dirname [info script]] magic_arguments.tcl]
+lassign [script_arguments leaf_gds.tcl 2 "LEAF OUT"] leaf out
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [file normalize $out]
 if {![file isfile [file join $root leaves $leaf.mag]]} {

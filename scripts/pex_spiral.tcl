@@ -7,12 +7,8 @@ proc refuse {message} {
     exit 2
 }
 
-set script_index [lsearch -glob $argv *pex_spiral.tcl]
-set arguments [lrange $argv [expr {$script_index + 1}] end]
-if {$script_index < 0 || [llength $arguments] != 3} {
-    refuse "usage: magic -dnull -noconsole -rcfile <kit magicrc> scripts/pex_spiral.tcl NAME GDS OUT"
-}
-lassign $arguments name gds out
+source [file join [file dirname [info script]] magic_arguments.tcl]
+lassign [script_arguments pex_spiral.tcl 3 "NAME GDS OUT"] name gds out
 set root [file dirname [file dirname [file normalize [info script]]]]
 set gds [file normalize $gds]
 set out [file normalize $out]

@@ -8,12 +8,9 @@ proc refuse {message} {
 }
 
 # ARGUMENTS
-set script_index [lsearch -glob $argv *spiral_leaf.tcl]
-set arguments [lrange $argv [expr {$script_index + 1}] end]
-if {$script_index < 0 || [llength $arguments] != 8} {
-    refuse "usage: magic -dnull -noconsole -rcfile <kit magicrc> scripts/spiral_leaf.tcl NAME TURNS D W S MARGIN LEAD OUTDIR"
-}
-lassign $arguments name turns inner width space margin_um lead_um out_dir
+source [file join [file dirname [info script]] magic_arguments.tcl]
+lassign [script_arguments spiral_leaf.tcl 8 "NAME TURNS D W S MARGIN LEAD OUTDIR"] \
+    name turns inner width space margin_um lead_um out_dir
 if {![regexp {^spiral_[A-Za-z0-9_]+$} $name]} {
     refuse "leaf name '$name' is not spiral_ and a plain identifier"
 }

@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require spiral
+package require textfile
 
 proc refuse {message} {
     puts stderr "spirals: $message"
@@ -31,13 +32,8 @@ set sizes_path [dict get $options -sizes]
 set out_dir [file normalize [dict get $options -out]]
 
 # SIZES
-if {![file isfile $sizes_path] || ![file readable $sizes_path]} {
-    refuse "cannot read the sizes file $sizes_path"
-}
-set channel [open $sizes_path r]
-set text [read $channel]
-close $channel
-if {$text eq "" || [string index $text end] ne "\n"} {
+set text [textfile::read $sizes_path "sizes file" refuse]
+if {[string index $text end] ne "\n"} {
     refuse "$sizes_path does not end with a newline, so it may be cut short"
 }
 set spirals [dict create]
@@ -55,21 +51,17 @@ foreach line [split [string trimright $text \n] \n] {
     if {[dict exists $spirals $name]} {
         refuse "$where: $name is given twice"
     }
-    if {[catch {dict size $sizes}]} {
-        refuse "$where: the sizes of $name are not key and value pairs"
+    set fault [textfile::pair_fault $sizes "$where: the sizes of $name" "$where: %s is given twice"]
+    if {$fault ne ""} {
+        refuse $fault
     }
-    set seen {}
-    foreach {key value} $sizes {
+    foreach key [dict keys $sizes] {
         if {$key ni {turns d w s}} {
             refuse "$where: unknown key '$key'"
         }
-        if {$key in $seen} {
-            refuse "$where: $key is given twice"
-        }
-        lappend seen $key
     }
     foreach key {turns d w s} {
-        if {$key ni $seen} {
+        if {![dict exists $sizes $key]} {
             refuse "$where: $name has no $key"
         }
     }

@@ -6,11 +6,8 @@ proc refuse {message} {
 }
 
 # ARGUMENTS
-set script_index [lsearch -glob $argv *tile.tcl]
-lassign [lrange $argv [expr {$script_index + 1}] end] sizes_file out_dir
-if {$script_index < 0 || $sizes_file eq ""} {
-    refuse "usage: magic -dnull -noconsole -rcfile <kit magicrc> scripts/tile.tcl SIZES \[OUTDIR\]"
-}
+source [file join [file dirname [info script]] magic_arguments.tcl]
+lassign [script_arguments tile.tcl {1 2} "SIZES \[OUTDIR\]"] sizes_file out_dir
 
 # SIZES
 if {![file isfile $sizes_file] || ![file readable $sizes_file]} {

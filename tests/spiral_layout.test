@@ -84,8 +84,8 @@ proc spiral_layout_copy {key leaf {patch ""}} {
     }
     file delete -force $copy
     file mkdir [file join $copy scripts] [file join $copy leaves]
-    foreach path [list scripts/leaf_gds.tcl scripts/pex_spiral.tcl scripts/check_layout.py \
-            leaves/spirals.tcl leaves/$leaf.mag] {
+    foreach path [list scripts/leaf_gds.tcl scripts/pex_spiral.tcl scripts/magic_arguments.tcl \
+            scripts/check_layout.py scripts/kit_layers.py leaves/spirals.tcl leaves/$leaf.mag] {
         file copy [file join $root $path] [file join $copy $path]
     }
     if {$patch ne ""} {
@@ -242,6 +242,8 @@ foreach {name arguments pattern} {
         {spirals: *unknown_key.tcl line 3: unknown key 'gap'}
     repeated_key       {-sizes $spiral_layout_sizes/repeated_key.tcl -out $out}
         {spirals: *repeated_key.tcl line 3: w is given twice}
+    odd_pairs          {-sizes $spiral_layout_sizes/odd_pairs.tcl -out $out}
+        {spirals: *odd_pairs.tcl line 3: the sizes of spiral_3_100 has a key without a value}
     missing_key        {-sizes $spiral_layout_sizes/missing_key.tcl -out $out}
         {spirals: *missing_key.tcl line 3: spiral_3_100 has no s}
     repeated_name      {-sizes $spiral_layout_sizes/repeated_name.tcl -out $out}
@@ -263,7 +265,7 @@ foreach {name arguments pattern} {
     truncated          {-sizes $spiral_layout_sizes/truncated.tcl -out $out}
         {spirals: *truncated.tcl does not end with a newline, so it may be cut short}
     sizes_missing      {-sizes $spiral_layout_sizes/nowhere.tcl -out $out}
-        {spirals: cannot read the sizes file *nowhere.tcl}
+        {spirals: no sizes file at *nowhere.tcl}
     unknown_option     {-out $out -output $out}
         {spirals: unknown option '-output'}
     repeated_option    {-out $out -out $out}

@@ -75,15 +75,9 @@ test verify-doc-resonance "1 nH with 1 pF resonates at 5.033 GHz" -body {
     format %.4f [expr {1e-9 * [formulas::resonance 1e-9 1e-12]}]
 } -result 5.0329
 
-test verify-doc-cgs "Cgs is 2/3 Cox W L, and the width for a Cgs inverts it" -body {
-    set cgs [formulas::gate_source_capacitance 9.46e-3 116e-6 0.18e-6]
-    list [format %.4g [expr {1e15 * $cgs}]] \
-        [format %.4g [expr {1e6 * [formulas::width_for_capacitance $cgs 9.46e-3 0.18e-6]}]]
-} -result {131.7 116}
-
-test verify-doc-series "two capacitors of 1 pF and 3 pF in series make 0.75 pF" -body {
-    format %.4g [expr {1e12 * [formulas::series_capacitance 1e-12 3e-12]}]
-} -result 0.75
+test verify-doc-cgs "the width for a Cgs is 3 Cgs / (2 Cox L)" -body {
+    format %.4f [expr {1e6 * [formulas::width_for_capacitance 131.683e-15 9.46e-3 0.18e-6]}]
+} -result [format %.4f [expr {1e6 * 3 * 131.683e-15 / (2 * 9.46e-3 * 0.18e-6)}]]
 
 test verify-doc-fom "10 dB of gain over 7.5 GHz at 5 mW with F = 2 gives a FoM of 7.5" -body {
     format %.4g [formulas::figure_of_merit 10.0 7.5 5.0 2.0]
