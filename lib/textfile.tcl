@@ -31,6 +31,31 @@ proc textfile::read {path what {refusal {}}} {
     return -code error $message
 }
 
+# Options given as -name value over a dict of defaults keyed by -name. An
+# unknown option, one given twice and one without its value are handed to
+# the caller's refusal command and raise an error.
+proc textfile::options {arguments defaults refusal} {
+    set given {}
+    for {set index 0} {$index < [llength $arguments]} {incr index} {
+        set option [lindex $arguments $index]
+        set message ""
+        if {![dict exists $defaults $option]} {
+            set message "unknown option '$option'"
+        } elseif {$option in $given} {
+            set message "option $option is given twice"
+        } elseif {$index + 1 >= [llength $arguments] || [lindex $arguments $index+1] eq ""} {
+            set message "option $option needs a value"
+        }
+        if {$message ne ""} {
+            uplevel 1 [list {*}$refusal $message]
+            return -code error $message
+        }
+        lappend given $option
+        dict set defaults $option [lindex $arguments [incr index]]
+    }
+    return $defaults
+}
+
 # Why a text is not a list of pairs with distinct keys, or an empty string
 # when it is one. The message of a repeated key is the format repeated with
 # the key put in for its %s.

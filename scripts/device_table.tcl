@@ -1,6 +1,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib]
 package require lnaspec
+package require textfile
 
 set usage "usage: tclsh scripts/device_table.tcl \[-spec SPEC\] \[-out DIR\] \[-dir RUNDIR\] \[-workers N\]"
 
@@ -31,31 +32,18 @@ for {set step 0} {$step <= 28} {incr step} {
 set quantities {id_w gm_id gds_id cgs_w cgd_w cdb_w}
 
 # OPTIONS
-set options [dict create spec [file join $root spec uwb_lna.tcl] out [file join $root data] \
-    dir [file join $root build device_table] workers 2]
-set given {}
-foreach {option value} $argv {
-    set key [string range $option 1 end]
-    if {![string match -* $option] || ![dict exists $options $key]} {
-        refuse "unknown option '$option'\n$usage"
-    }
-    if {$key in $given} {
-        refuse "option $option is given twice"
-    }
-    if {$value eq ""} {
-        refuse "option $option needs a value"
-    }
-    lappend given $key
-    dict set options $key $value
+proc refuse_option {message} {
+    global usage
+    refuse "$message\n$usage"
 }
-if {[llength $argv] % 2} {
-    refuse "option [lindex $argv end] needs a value\n$usage"
-}
-set workers [dict get $options workers]
+
+set options [textfile::options $argv [dict create -spec [file join $root spec uwb_lna.tcl] \
+    -out [file join $root data] -dir [file join $root build device_table] -workers 2] refuse_option]
+set workers [dict get $options -workers]
 if {![regexp {^[1-9][0-9]?$} $workers]} {
     refuse "-workers '$workers' is not a whole number from 1 to 99"
 }
-if {[catch {lnaspec::read [dict get $options spec]} spec]} {
+if {[catch {lnaspec::read [dict get $options -spec]} spec]} {
     refuse $spec
 }
 
@@ -123,7 +111,7 @@ proc deck_text {device} {
     return [join $lines \n]\n
 }
 
-set run_dir [file normalize [dict get $options dir]]
+set run_dir [file normalize [dict get $options -dir]]
 file delete -force $run_dir
 file mkdir $run_dir
 set jobs {}
@@ -256,7 +244,7 @@ proc table_text {device} {
 
 # Both tables are written under temporary names and renamed only when both
 # are complete, so a failed run leaves the previous tables whole.
-set out_dir [file normalize [dict get $options out]]
+set out_dir [file normalize [dict get $options -out]]
 if {[catch {
     set texts {}
     foreach device $devices {

@@ -50,38 +50,22 @@ proc variant_names {text where} {
 }
 
 # OPTIONS
-set options [dict create]
-for {set index 0} {$index < [llength $argv]} {incr index} {
-    set option [lindex $argv $index]
-    if {$option ni {-extract -res -out}} {
-        refuse "unknown option '$option'\n$usage"
-    }
-    if {$index + 1 >= [llength $argv]} {
-        refuse "option $option needs a value"
-    }
-    if {[dict exists $options $option]} {
-        refuse "option $option is given twice"
-    }
-    dict set options $option [lindex $argv [incr index]]
-}
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech]
-set extract_path [file join $kit magic ihp-sg13g2-extract.tech]
-set res_path [file join $kit ngspice models cornerRES.lib]
-set out_dir $root
-if {[dict exists $options -extract]} {
-    set extract_path [dict get $options -extract]
+proc refuse_option {message} {
+    global usage
+    refuse "$message\n$usage"
 }
-if {[dict exists $options -res]} {
-    set res_path [dict get $options -res]
-}
-if {[dict exists $options -out]} {
-    set out_dir [dict get $options -out]
-    if {![file isdirectory $out_dir]} {
-        refuse "the output folder $out_dir does not exist"
-    }
+set options [textfile::options $argv [dict create \
+    -extract [file join $kit magic ihp-sg13g2-extract.tech] \
+    -res [file join $kit ngspice models cornerRES.lib] -out $root] refuse_option]
+set extract_path [dict get $options -extract]
+set res_path [dict get $options -res]
+set out_dir [dict get $options -out]
+if {![file isdirectory $out_dir]} {
+    refuse "the output folder $out_dir does not exist"
 }
 
 # MAGIC EXTRACTION RULES

@@ -13,21 +13,7 @@ proc refuse {message} {
 }
 
 # OPTIONS
-set options [dict create -sizes [file join $root leaves spiral_sizes.tcl] -out $root]
-set given {}
-if {[llength $argv] % 2} {
-    refuse "usage: tclsh scripts/spirals.tcl \[-sizes FILE\] \[-out DIR\]"
-}
-foreach {option value} $argv {
-    if {![dict exists $options $option]} {
-        refuse "unknown option '$option'"
-    }
-    if {$option in $given} {
-        refuse "option $option is given twice"
-    }
-    lappend given $option
-    dict set options $option $value
-}
+set options [textfile::options $argv [dict create -sizes [file join $root leaves spiral_sizes.tcl] -out $root] refuse]
 set sizes_path [dict get $options -sizes]
 set out_dir [file normalize [dict get $options -out]]
 
