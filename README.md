@@ -86,7 +86,7 @@ tclsh functionsizer.tcl verify-doc
 | resonance of 1.2 nH + 0.236 nH with 131.683 fF (the same paper, Section II.B) | 11.57 GHz | yes |
 | width for Cgs = 2/3 Cox W L = 131.683 fF (the same paper, Section II.B) | 116 um, where the paper prints 110 um | yes |
 | unit of the notch frequency with Ceq as the series value of Cb2 and Cgs3 (the same paper, Section II.C) | Hz, where the paper's sum of reciprocals gives S | no |
-| FoM of the UWB LH-LNA paper (equation (6) and Table 2) with the average gain in dB or as a power ratio and the noise as F, F - 1 or NF in dB | the paper's 33.89, which no reading of Table 2 reaches (6.5 to 27.8) | no |
+| FoM of the UWB LH-LNA paper (equation (6) and Table 2) with the average gain in dB or as a power ratio and the noise as F, F - 1 or NF in dB | the paper's 33.89, which no reading of Table 2 reaches (4.3 to 27.8) | no |
 
 The fault entry cgs_factor (tests/faults/cgs_factor.patch) changes the factor 2/3 of Cgs to 1/3, and signoff requires `verify-doc` to fail on it.
 
