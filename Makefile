@@ -12,7 +12,7 @@ SPIRAL_GDS := $(foreach cell,$(SPIRALS),build/spirals/$(cell).gds)
 SPIRAL_PEX := $(foreach cell,$(SPIRALS),build/spirals/$(cell)_extracted.spice)
 DEVICE_TABLES := build/data/sg13_lv_nmos.tcl build/data/sg13_lv_pmos.tcl
 
-.PHONY: all arrays spirals tables leaves device-tables check test signoff drc lvs bias-study clean
+.PHONY: all arrays spirals tables leaves device-tables check test calibrate signoff drc lvs bias-study clean
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -59,6 +59,10 @@ check: arrays spirals
 
 test: all check
 	tclsh tests/all.tcl
+
+# The RF benches on their calibration networks alone.
+calibrate:
+	tclsh tests/all.tcl sp_bench noise_bench iip3_bench
 
 signoff: all
 	signoff run signoff/lna.toml

@@ -349,10 +349,11 @@ foreach line [lrange $deck_lines 1 end] {
         refuse "$deck_path: '[string trim $line]': the runner loads the kit's models, so a deck has no .lib"
     }
 
-    # The last .param wins, so a deck's own value would replace the runner's.
+    # A deck may hold defaults of the runner's parameters, which the lines
+    # after the body replace, but the supply is always the corner's.
     if {[regexp -nocase {^\s*\.param\M(.*)$} $line -> assignments]} {
         foreach {- name} [regexp -all -inline {([A-Za-z_][A-Za-z0-9_]*)\s*=} $assignments] {
-            if {[string tolower $name] in [string tolower [concat vdd [dict keys $params]]]} {
+            if {[string tolower $name] eq "vdd"} {
                 refuse "$deck_path: '[string trim $line]' sets $name, which the runner sets"
             }
         }
@@ -399,14 +400,17 @@ foreach {file section} $sections {
 lappend lines ".include [file join $models sg13g2_bondpad.lib]"
 lappend lines ".option seed=$seed"
 lappend lines ".temp [spice_number $temp]"
-lappend lines ".param vdd=[spice_number $vdd]"
+set parameter_lines [list ".param vdd=[spice_number $vdd]"]
 dict for {name value} $params {
-    lappend lines ".param $name=[spice_number $value]"
+    lappend parameter_lines ".param $name=[spice_number $value]"
 }
+lappend lines {*}$parameter_lines
 foreach dut_path $dut_paths {
     lappend lines ".include \"$dut_path\""
 }
-set lines [concat $lines $body [list .end]]
+
+# The last .param wins, as in signoff's decks.
+set lines [concat $lines $body $parameter_lines [list .end]]
 
 set channel [open [file join $run_dir run.sp] w]
 puts $channel [join $lines \n]

@@ -79,7 +79,22 @@ close $channel
 set report_path [file join $scratch tcltest.out]
 configure -outfile $report_path
 proc ::tcltest::cleanupTests {args} {}
-foreach file [lsort [glob -directory $test_dir *.test]] {
+# A run may name some of the files (make calibrate), and then a listed miss
+# of a file left out is not judged.
+set files [lsort [glob -directory $test_dir *.test]]
+if {[llength $argv]} {
+    set chosen {}
+    foreach name $argv {
+        set path [file join $test_dir $name.test]
+        if {$path ni $files} {
+            puts "tests/all.tcl: no test file $name.test"
+            exit 1
+        }
+        lappend chosen $path
+    }
+    set files $chosen
+}
+foreach file $files {
     source $file
 }
 flush [outputChannel]
@@ -107,6 +122,8 @@ dict for {name reason} $misses {
         puts "listed miss that passed, so failed: $name"
         incr failed
         incr passed -1
+    } elseif {[llength $argv]} {
+        puts "listed miss not run here: $name"
     } else {
         puts "listed miss that names no test that ran, so failed: $name"
         incr failed

@@ -150,6 +150,22 @@ test bench-spiceinit {the run folder holds the kit's .spiceinit with one thread}
     list [llength [lsearch -all -glob $lines osdi*]] [lindex $lines end]
 } -result {4 {set num_threads=1}}
 
+# DECK DEFAULTS
+# The runner's parameters follow the body, so a deck's own value is only a default.
+test bench-deck-default "a deck's own .param is used when the runner gives none" -body {
+    bench deck_default -deck [bench_case sets_ramp.sp] -dut [bench_case resistor_1k.spice] \
+        -corner tt -expect ramp_s
+} -result {0 {ramp_s = 1E-06} 1}
+
+test bench-deck-default-replaced "the runner's -param replaces a deck's own .param" -body {
+    lassign [bench deck_default_replaced -deck [bench_case sets_ramp.sp] \
+        -dut [bench_case resistor_1k.spice] -corner tt -param ramp=1e-7 -expect ramp_s] status output
+    set channel [open [file join $scratch bench deck_default_replaced run.sp] r]
+    set tail [lrange [split [string trimright [read $channel]] \n] end-2 end]
+    close $channel
+    list $status $output $tail
+} -result {0 {ramp_s = 1E-07} {{.param vdd=1.2} {.param ramp=1e-07} .end}}
+
 # MEASURES
 test bench-measure {a measure's line is read without its place} -body {
     bench measure -deck [bench_case measure.sp] -dut [bench_case resistor_1k.spice] \
@@ -254,7 +270,6 @@ set refusals [list \
     deck_open_control [list -deck [bench_case open_control.sp] -dut $resistor -corner tt] {*open_control.sp ends inside the .control of line 5*} \
     deck_with_lib     [list -deck [bench_case with_lib.sp] -dut $resistor -corner tt] {*with_lib.sp: '.lib cornerMOSlv.lib mos_tt'*} \
     deck_sets_vdd     [list -deck [bench_case sets_vdd.sp] -dut $resistor -corner tt] {*sets_vdd.sp: '.param vdd=1.2' sets vdd*} \
-    deck_sets_ramp    [list -deck [bench_case sets_ramp.sp] -dut $resistor -corner tt -param ramp=1e-7] {*sets_ramp.sp: '.param ramp=1e-6' sets ramp*} \
     deck_include      [list -deck [bench_case missing_include.sp] -dut $resistor -corner tt] {*'.include nowhere.inc': no such file*} \
 ]
 foreach name {unknown_key repeated_key vdd_string missing_temp duplicate_name unparsed_line

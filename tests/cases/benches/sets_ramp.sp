@@ -5,8 +5,9 @@ vground VSS 0 0
 rin RFIN VSS 50
 rout RFOUT VSS 50
 .param ramp=1e-6
+.csparam ramp_s={ramp}
 .control
 op
-echo "x = 1"
+echo "ramp_s = $&ramp_s"
 .endc
 .end

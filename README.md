@@ -2,7 +2,7 @@
 
 functionsizer sizes a two-stage current-reuse UWB LNA (3.1 GHz to 10.6 GHz) for IHP SG13G2 1.2 V CMOS from closed-form equations in Tcl. Every size is then proved by transistor-level simulation in ngspice, by a Magic layout tiled from hand-drawn leaf cells, and by sign-off after extraction. The LNA is meant for the front end of an impulse-radio UWB receiver.
 
-The first cells are the sg13_lv_nmos arrays that M1 and M2 are built from, the bias block at transistor level with its op and start-up benches, and a catalogue of seven TopMetal2 spirals with their pi model, each signed off as its own cell. The sizer has its specification, its corner device tables and its first command, `verify-doc`. The sizing command itself, the bias block's layout, the RF benches and the LNA are not built yet, and each of them has a row in signoff/pending.
+The first cells are the sg13_lv_nmos arrays that M1 and M2 are built from, the bias block at transistor level with its op and start-up benches, and a catalogue of seven TopMetal2 spirals with their pi model, each signed off as its own cell. The S-parameter, noise and IIP3 benches are written and proved on networks with known answers. The sizer has its specification, its corner device tables and its first command, `verify-doc`. The sizing command itself, the bias block's layout, the supply step bench and the LNA are not built yet, and each of them has a row in signoff/pending.
 
 ## Setting up
 
@@ -18,8 +18,9 @@ The first installs the Debian packages that the project uses when they are missi
 ## Building and testing
 
 ```
-make         # every layout and netlist, in build/
-make test    # the project's tests, ending with a line "N passed, N failed"
+make            # every layout and netlist, in build/
+make test       # the project's tests, ending with a line "N passed, N failed"
+make calibrate  # the RF benches on their calibration networks alone
 ```
 
 `make` also sweeps the kit's sg13_lv_nmos and sg13_lv_pmos into build/data, and signoff holds the committed tables in data/ equal to that fresh run. `make device-tables` rewrites the committed ones. `make check` runs the own layout checks of `scripts/check_layout.py` on every array and spiral, and `make test` runs them too. `make leaves` rewrites the spiral leaves, their catalogue and their schematics from leaves/spiral_sizes.tcl. `make drc` and `make lvs` run those groups of the sign-off alone while a layout is being worked on.
@@ -62,15 +63,42 @@ The arrays' ports:
 | --- | --- | --- |
 | benches/op.sp | pdc_mw, idd_ma, vds1_mv (from the drain and source nets of M1) | signoff (bench op), tests/bench.test |
 | benches/startup.sp | startup_ratio (final supply current over the .op current with the wanted state forced) and startup_ns, after a VDD ramp of {ramp} from 0 V | signoff (bench startup, own row startup_ratio at 100 ns and 10 ms), tests/startup.test |
+| benches/sp.sp | s21_min_db, s21_avg_db, s21_ripple_db, s11_max_db, s22_max_db, s12_max_db from 3.1 GHz to 10.6 GHz, and k_min and delta_max from 0.1 GHz to 30 GHz | signoff (bench sp), tests/sp_bench.test |
+| benches/noise.sp | nf_max_db and nf_avg_db from 3.1 GHz to 10.6 GHz | signoff (bench noise), tests/noise_bench.test |
+| benches/iip3.sp | iip3_dbm (the lower of the two products' intercepts at the lower power) and iip3_shift_db (how far either intercept moves between the two powers) | signoff (bench iip3), tests/iip3_bench.test |
 
-Both instantiate `xdut RFIN RFOUT VDD VSS lna`, so signoff runs them on the extracted LNA once it exists. Until then `scripts/bench.tcl` runs a deck on any DUT netlist with the header that signoff writes:
+Each instantiates `xdut RFIN RFOUT VDD VSS lna`, so signoff runs it on the extracted LNA once that exists. Until then `scripts/bench.tcl` runs a deck on any DUT netlist with the header that signoff writes:
 
 ```
 tclsh scripts/bench.tcl -deck benches/op.sp -dut cells/stack_dc.spice -dut cells/bias.spice \
     -dir build/op_tt -corner tt
 ```
 
-A corner is given by name from the lock (`-corner`) or option by option (`-process`, `-res`, `-cap`, `-temp`, `-vdd`). `-param name=value`, `-seed N -mismatch` and `-expect name,...` are optional. The runner copies the kit's .spiceinit into the run folder and runs ngspice with one thread. It exits 2 on a refused input and 1 when ngspice reports an error or a figure is missing or not a number.
+A corner is given by name from the lock (`-corner`) or option by option (`-process`, `-res`, `-cap`, `-temp`, `-vdd`). `-param name=value`, `-seed N -mismatch` and `-expect name,...` are optional. The runner copies the kit's .spiceinit into the run folder and runs ngspice with one thread. It writes the supply and every `-param` after the deck as well as in the header, as signoff does, so a `.param` in a deck is only a default. A deck that sets vdd is refused. The runner exits 2 on a refused input and 1 when ngspice reports an error or a figure is missing or not a number.
+
+### RF benches
+
+The sp, noise and iip3 benches feed VDD from {vdd} through benches/feed.inc, an inductor of {lfeed} in series with 0.1 ohm. lfeed defaults to 0, and the locked RF rows also run it at 1 nH. The ports are ideal and live only in the benches, so the reference planes are the LNA's pins.
+
+- sp sweeps 3.1 GHz to 10.6 GHz linearly in 50 MHz steps, so both band edges are sweep points (DR8). S21's average is the mean of the linear |S21|^2, printed in dB. K and |Delta| are taken over a log sweep of 100 points a decade from 0.1 GHz and one more point at 30 GHz, because the log sweep stops at 29.5 GHz. signoff/lna.toml lists s11_max_db, s22_max_db and s12_max_db in as_printed (DR5).
+- noise drives the LNA from a 50 ohm resistor held at 290 K and loads it with a noiseless 50 ohm. The noise factor is the input-referred noise over 4k(290 K)Rs, and its average is the mean of the linear factor, printed in dB (DR4). The deck sets the source's dtemp from the bench temperature, because ngspice 45 puts the noise of a resistor given `temp=` about 27 K above that temperature.
+- iip3 drives two tones of equal available power at 7.0 GHz and 7.1 GHz, at -40 dBm and -30 dBm each, and reads v(RFOUT) over a 20 ns Hann window after 10 ns of settling, on a uniform 1 ps grid with reltol 1e-5. Every tone and product is a multiple of 50 MHz and has its own bin. Each product's intercept is Pin plus half the gap between its tone and itself (2f1 - f2 against f1, 2f2 - f1 against f2).
+
+`make calibrate` runs the three decks on networks whose figures are worked by hand in the tests (tests/rf.tcl), each held to 0.05 dB, K and |Delta| to 0.5%, and IIP3 to 0.5 dB:
+
+| network (tests/cases/benches) | what it shows |
+| --- | --- |
+| pad_6db | S21 -6.02 dB, K 2.125, \|Delta\| 0.25, NF 6.13 dB at 27 C, 6.73 dB at 85 C and 5.33 dB at -40 C |
+| series_50 | S21 -3.52 dB, S11 -9.54 dB, NF 10 log10(1 + T / 290 K) |
+| shunt_1pf, shunt_1nh | the worst S11 and S22 at 10.6 GHz (-1.34 dB) and at 3.1 GHz |
+| series_2nh, series_1pf | the lowest S21 and highest S12 at opposite band edges |
+| shunt_rc, shunt_rl | NF highest at 10.6 GHz and at 3.1 GHz, \|Delta\| highest at 0.1 GHz and at 30 GHz |
+| active_k, active_k_edge, active_k_low | K of a transconductor with a feedback capacitor, 0.66 near 6.5 GHz and falling to 0.84 at 30 GHz itself, and of one with resistive feedback and an input loss, least at 0.1 GHz |
+| unilateral | no finite K, so the run fails |
+| cubic | IIP3 of y = a1 x + a3 x^3, 10 log10(A^2 / (2 x 50 ohm x 1 mW)) with A^2 = 4/3 \|a1 / a3\| |
+| cubic_notch_low, cubic_notch_high | the cubic behind a notch below or above the tones, so the lower intercept is the upper product's or the lower product's |
+
+The fault entry noise_source_at_bench (tests/faults/noise_source_at_bench.patch) leaves the noise bench's source at the bench temperature, and signoff requires `make calibrate` to fail on it: the pad at 85 C then reads 6.94 dB.
 
 ## Sizer
 
