@@ -39,13 +39,13 @@ First review
      - major
      - The source resistor is held at 290 K and NF is referred to 4k(290 K)Rs.
      - the 6 dB pad case at 85 C, which must give 6.73 dB
-     - open, the noise bench is not built
+     - closed for the bench. benches/noise.sp sets the source resistor's dtemp from the bench temperature so that it sits at 290 K, and refers NF to 4k(290 K)Rs. On the pad it gives 6.13313 dB at tt, 6.72559 dB at ff_hot and 5.32996 dB at ff_cold against 6.1331 dB, 6.7256 dB and 5.3300 dB by hand (RF benches on known networks, below). With the source left at the bench temperature (tests/faults/noise_source_at_bench.patch) the pad at 85 C reads 6.93727 dB, tests/noise_bench.test holds that, and the fault entry noise_source_at_bench requires ``make calibrate`` to fail on it. At 27 C the same fault moves the pad by only 0.04 dB, inside the 0.05 dB tolerance, as the finding says. The LNA's figure waits for the LNA.
    * - DR5
      - signoff fails a figure that meets a lone max only by being negative, so S11 and S22 fail on a good LNA.
      - blocker
      - The sp bench lists s11_max_db, s22_max_db and s12_max_db in as_printed.
      - the first signoff run with the sp bench
-     - open, the sp bench is not built
+     - the fix is in place and stays open for the LNA. signoff/lna.toml lists s11_max_db, s22_max_db and s12_max_db in the sp bench's as_printed. A probe in a scratch copy of the project, with the 6 dB pad as a stand-in schematic of lna, ran ``signoff run signoff/lna.toml --only spec``, and signoff passed s11_max/schematic and s22_max/schematic at -315.57 dB at all eight points of four corners and two feeds. That copy is not committed.
    * - DR6
      - The kit's deck finds an inductor wherever one merged TopMetal2 and TopMetal1 piece touches LA and LB, so an open inner crossunder passes lvs, and a pex that takes sizes from sizes.tcl passes it on.
      - blocker
@@ -63,7 +63,7 @@ First review
      - major
      - In-band sweeps are linear, with points exactly on 3.1 GHz and 10.6 GHz.
      - a matched line with a 1 pF shunt, which must give S11 of -7.17 dB at 3.1 GHz and -1.34 dB at 10.6 GHz
-     - open, the sp bench is not built
+     - closed for the benches. sp and noise sweep 3.1 GHz to 10.6 GHz linearly in 50 MHz steps, with the first and last points on the edges. The 1 pF shunt gives s11_max_db of -1.33763 dB against -1.34 dB worked at 10.6 GHz (-7.17 dB at 3.1 GHz), and the 1 nH shunt puts the worst S11 at 3.1 GHz (-2.06021 dB), so a window that misses either edge fails tests/sp_bench.test. K has the same hazard at 30 GHz, because ngspice's log sweep from 0.1 GHz at 100 points a decade stops at 29.5 GHz. The bench adds 30 GHz as a sweep of its own, and active_k_edge, whose K falls all the way to 30 GHz, reads 0.836903 there.
    * - DR9
      - Tables at tt alone hide the headroom problem at ss_hot, where the gate of M2 needs about 1.1 V from a 1.14 V supply.
      - major
@@ -93,7 +93,7 @@ First review
      - major
      - Each entry's build remakes only what its patch touches, and a whole run is timed on two cores before each layout change lands.
      - the timed CI run recorded here
-     - in force. The runs of .ci/run are recorded below. The spiral entries rebuild only the patched leaf's GDS, marks and extraction, which takes seconds.
+     - in force. The runs of .ci/run are recorded below. The spiral entries rebuild only the patched leaf's GDS, marks and extraction, which takes seconds. The RF benches are benchmarked below (Bench runs of a whole sign-off).
 
 Device tables at the corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -135,6 +135,92 @@ These figures are printed by ``tclsh scripts/device_figures.tcl`` from the commi
      - 51 mV
 
 The crossing ff_hot_1v14 shares the ff_hot sweep, because VDD does not enter a device table. The fixed-VGS currents agree with the figures of the functionsizer architecture (Circuit, Device data) to the digits given there. The body effect at 25 uA/um lies at the low end of the 50 mV to 90 mV of DR9, and the sizer must take VGS2 at the true VSB of M2, which is its source voltage VDD - VGS2 (0.64 V at ff_hot in DR14). The tables therefore reach VSB = 0.75 V, and VDS = 0.3 V for the 0.30 V that VDS1 falls to in the cold ss crossings of study/bias_block.
+
+RF benches on known networks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sp, noise and iip3 decks were run by ``make test`` at 6b5d49d on the networks of tests/cases/benches, each at tt unless a corner is named. The hand column is worked in the tests from each network's own element values (tests/rf.tcl). S-parameters and NF are held to 0.05 dB, K and |Delta| to 0.5% and IIP3 to 0.5 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - network
+     - figure
+     - bench
+     - hand
+   * - pad_6db
+     - s21_min_db, k_min, delta_max
+     - -6.0206 dB, 2.125, 0.25
+     - -6.0206 dB, 2.125, 0.25
+   * - pad_6db
+     - nf_max_db at tt, ff_hot, ff_cold
+     - 6.13313, 6.72559, 5.32996 dB
+     - 6.1331, 6.7256, 5.3300 dB
+   * - series_50
+     - s21_min_db, s11_max_db, nf_max_db
+     - -3.52183, -9.54243, 3.08564 dB
+     - -3.5218, -9.5424, 3.0856 dB
+   * - shunt_1pf
+     - s11_max_db (at 10.6 GHz)
+     - -1.33763 dB
+     - -1.3376 dB
+   * - shunt_1nh
+     - s11_max_db (at 3.1 GHz)
+     - -2.06021 dB
+     - -2.0602 dB
+   * - series_2nh, series_1pf
+     - s21_min_db (at 10.6 GHz, at 3.1 GHz)
+     - -4.43156, -1.01604 dB
+     - -4.4316, -1.0160 dB
+   * - shunt_rc, shunt_rl
+     - nf_max_db (at 10.6 GHz, at 3.1 GHz)
+     - 2.89898, 2.7844 dB
+     - 2.8990, 2.7844 dB
+   * - active_k, active_k_edge, active_k_low
+     - k_min (near 6.5 GHz, at 30 GHz, at 0.1 GHz)
+     - 0.661448, 0.836903, 1.33021
+     - 0.6614, 0.8369, 1.3302
+   * - cubic
+     - iip3_dbm
+     - -10.0131 dBm
+     - -10.0000 dBm
+   * - cubic_notch_low, cubic_notch_high
+     - iip3_dbm (the upper product, the lower product)
+     - -11.0538, -11.1114 dBm
+     - -11.0441, -11.0937 dBm
+
+The IIP3 readings lie 0.01 dB to 0.02 dB below the hand values because the cubic's 9/4 a3 A^3 term compresses the fundamental a little at -40 dBm, and iip3_shift_db is 0.119 dB, the same term at -30 dBm. On the 6 dB pad, which has no third-order term, the bench reads 91.8 dBm with a shift of 10.8 dB, which is the floor of the simulation and not an intercept. A probe with a one-transistor common-source stage at 7 GHz (not committed) read 4.10 dBm with reltol 1e-3 and 4.13 dBm with 1e-5, and a shift of 0.03 dB to 0.05 dB. At -60 dBm and -50 dBm the same stage read 3.92 dBm with a shift of 0.15 dB, so the deck's powers sit above that floor and in the weak-signal region.
+
+Three behaviours of ngspice 45 shaped the decks. A resistor given ``temp=`` is noisy about 27 K above that temperature in .noise (the pad read 6.81 dB at 85 C with temp=16.85), so the source takes dtemp instead. In a B source ``x^3`` is 0 for a negative x, so the cubic networks multiply. ``sp lin 2`` gives one point, so 30 GHz is swept as ``sp lin 1 30e9 30e9``.
+
+Bench runs of a whole sign-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This is a benchmark, not a timed test. One run of each deck on the 6 dB pad at tt through ``tclsh scripts/bench.tcl`` with one thread took 0.25 s to 0.31 s for sp, 0.28 s to 0.34 s for noise and 0.51 s to 0.61 s for iip3 (three runs each on this machine, most of it ngspice's start and the kit's models). The stand-in probe of DR5 counted the runs of a whole ``signoff run`` from its run folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - from
+   * - sp
+     - 32
+     - 4 corners at 2 feeds for the binding rows, 4 corners for the stretch rows with no feed given, 20 mismatch samples at tt
+   * - noise
+     - 32
+     - the same
+   * - iip3
+     - 4
+     - 4 corners
+   * - op
+     - 44
+     - 4 corners, and 20 mismatch samples at each of ff_hot and ff_cold
+   * - startup
+     - 8
+     - 4 corners at 2 ramps
+
+That is 120 runs. On the pad the RF benches' 68 runs take about 20 s of one core, and signoff spread them over both cores. On the LNA each run will take longer, and the whole run must be timed again once the LNA exists.
 
 Timed CI runs
 ~~~~~~~~~~~~~
@@ -236,7 +322,7 @@ These cases were found by reading the plan. Cases S1 and S4 were probed with the
      - LD2 and RD2 return RF current through the VDD pin, with no on-chip decoupling and an ideal supply in every bench.
      - Not simulated, because the LNA is not built. The LNA gets a damped VDD-to-VSS decoupling array in schematic, layout and area budget, and the sp, noise and supply benches also run with a stated supply-feed inductance against the same limits.
      - the sp, noise and supply benches
-     - not built, listed under the supply bench's pending row
+     - half built. The sp and noise benches feed VDD through {lfeed} and 0.1 ohm, and the locked RF rows run them at 0 and 1 nH. The supply step bench and the decoupling array are not built, and each has its pending row.
 
 Checks that the plan gives to the project
 -----------------------------------------
