@@ -243,6 +243,9 @@ Timed CI runs
    * - corner device tables, their reader, the specification reader, verify-doc and the cgs_factor fault entry
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at 3b155bc, HOME an empty folder
      - 7 min 16 s (make with the device-table sweeps, make test with 439 tests and four listed misses, and signoff run with seven fault entries, of which the faults group took 42 s)
+   * - sp, noise and iip3 benches, their calibration networks and the noise_source_at_bench fault entry
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at a9e14b0, HOME an empty folder
+     - 8 min 12 s (make, make test with 488 tests and four listed misses, and signoff run with eight fault entries, of which the faults group took 70 s). The RF benches have no LNA to run on yet, so the spec group ran none of them.
 
 Second round: the bias and headroom change
 ------------------------------------------

@@ -1,7 +1,3 @@
-# RF BENCH HELPERS
-# Shared by the sp, noise and iip3 bench tests. Complex numbers are lists
-# {re im}, and every figure that a test expects is computed here from the
-# network's own values.
 namespace eval rf {
     variable z0 50.0
     variable t0 290.0
@@ -82,6 +78,7 @@ proc rf::stability_range {} {
 }
 
 # COMPLEX ARITHMETIC
+# A complex number is the list {re im}.
 proc rf::add {a b} {list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]}
 proc rf::sub {a b} {list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]}
 proc rf::mul {a b} {
