@@ -9,6 +9,24 @@ set env(PDK) ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
+
+# A run may name some of the files (make calibrate), and then a listed miss
+# of a file left out is not judged. A name that is no test file stops the run
+# before anything is deleted.
+set files [lsort [glob -directory $test_dir *.test]]
+if {[llength $argv]} {
+    set chosen {}
+    foreach name $argv {
+        set path [file join $test_dir $name.test]
+        if {$path ni $files || $path in $chosen} {
+            puts "tests/all.tcl: '$name' is not a test file, or is named twice"
+            exit 1
+        }
+        lappend chosen $path
+    }
+    set files $chosen
+}
+
 set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set scratch [file join $root build tests]
 file delete -force $scratch
@@ -79,21 +97,6 @@ close $channel
 set report_path [file join $scratch tcltest.out]
 configure -outfile $report_path
 proc ::tcltest::cleanupTests {args} {}
-# A run may name some of the files (make calibrate), and then a listed miss
-# of a file left out is not judged.
-set files [lsort [glob -directory $test_dir *.test]]
-if {[llength $argv]} {
-    set chosen {}
-    foreach name $argv {
-        set path [file join $test_dir $name.test]
-        if {$path ni $files} {
-            puts "tests/all.tcl: no test file $name.test"
-            exit 1
-        }
-        lappend chosen $path
-    }
-    set files $chosen
-}
 foreach file $files {
     source $file
 }

@@ -208,3 +208,17 @@ test sp-expect-unprinted "a figure that signoff expects and the deck never print
         -expect s21_min_db,gain_db] status found output
     list $status [string match {*figure gain_db was not printed*} $output]
 } -result {1 1}
+
+# CALIBRATION RUN
+test calibrate-unknown-file "make calibrate's runner refuses a name that is no test file, before it deletes anything" -body {
+    set marker [file join $scratch rf marker]
+    file mkdir [file dirname $marker]
+    close [open $marker w]
+    lassign [run_status tclsh [file join $root tests all.tcl] sp_bench nowhere] status output
+    list $status [string match {*'nowhere' is not a test file*} $output] [file exists $marker]
+} -result {1 1 1}
+
+test calibrate-file-twice "make calibrate's runner refuses a file named twice" -body {
+    lassign [run_status tclsh [file join $root tests all.tcl] sp_bench sp_bench] status output
+    list $status [string match {*'sp_bench' is not a test file, or is named twice*} $output]
+} -result {1 1}
