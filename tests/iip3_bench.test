@@ -54,20 +54,3 @@ foreach {name lower} {cubic_notch_low upper cubic_notch_high lower} {
             [expr {abs($lower_product - $upper_product) > 1.5}]
     } -result [list 0 ok $lower 1]
 }
-
-# RUNS THAT CANNOT GIVE A FIGURE
-test iip3-dut-missing "the iip3 deck refuses a DUT netlist that is not there" -body {
-    lassign [rf::run iip3_dut_missing $iip3_deck [rf::case nowhere.spice] -corner tt] status found output
-    list $status [dict size $found] [string match {*no DUT netlist at*} $output]
-} -result {2 0 1}
-
-test iip3-dut-garbled "the iip3 deck refuses a DUT netlist cut before its .ends" -body {
-    lassign [rf::run iip3_dut_garbled $iip3_deck [rf::case garbled.spice] -corner tt] status found output
-    list $status [dict size $found] [string match {*ends inside the .subckt*} $output]
-} -result {2 0 1}
-
-test iip3-expect-unprinted "a figure that signoff expects and the deck never prints fails the run" -body {
-    lassign [rf::run iip3_expect_unprinted $iip3_deck [rf::case cubic.spice] -corner tt \
-        -expect iip3_dbm,oip3_dbm] status found output
-    list $status [string match {*figure oip3_dbm was not printed*} $output]
-} -result {1 1}

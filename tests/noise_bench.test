@@ -94,20 +94,3 @@ test noise-order "the shunt RC network is noisiest at 10.6 GHz and the shunt RL 
     list [expr {[shunt_f shunt_rc $kelvin 10.6e9] > [shunt_f shunt_rc $kelvin 3.1e9] * 1.1}] \
         [expr {[shunt_f shunt_rl $kelvin 3.1e9] > [shunt_f shunt_rl $kelvin 10.6e9] * 1.1}]
 } -result {1 1}
-
-# RUNS THAT CANNOT GIVE A FIGURE
-test noise-dut-missing "the noise deck refuses a DUT netlist that is not there" -body {
-    lassign [rf::run noise_dut_missing $noise_deck [rf::case nowhere.spice] -corner tt] status found output
-    list $status [dict size $found] [string match {*no DUT netlist at*} $output]
-} -result {2 0 1}
-
-test noise-dut-garbled "the noise deck refuses a DUT netlist cut before its .ends" -body {
-    lassign [rf::run noise_dut_garbled $noise_deck [rf::case garbled.spice] -corner tt] status found output
-    list $status [dict size $found] [string match {*ends inside the .subckt*} $output]
-} -result {2 0 1}
-
-test noise-expect-unprinted "a figure that signoff expects and the deck never prints fails the run" -body {
-    lassign [rf::run noise_expect_unprinted $noise_deck [rf::case pad_6db.spice] -corner tt \
-        -expect nf_max_db,nf_min_db] status found output
-    list $status [string match {*figure nf_min_db was not printed*} $output]
-} -result {1 1}

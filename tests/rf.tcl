@@ -106,7 +106,6 @@ proc rf::inverse {a} {div {1.0 0.0} $a}
 # Of a series impedance or a shunt admittance between 50 ohm ports, through
 # the chain matrix, and of a two-port given by its admittances.
 proc rf::series_s {impedance} {
-    variable z0
     s_from_chain {1.0 0.0} $impedance {0.0 0.0} {1.0 0.0}
 }
 
@@ -151,10 +150,11 @@ proc rf::rollett {s} {
 proc rf::sp_figures {command} {
     set curves [dict create]
     foreach f [band] {
-        foreach name {s11 s12 s21 s22} value [{*}$command $f] {
+        set s [{*}$command $f]
+        foreach name {s11 s12 s21 s22} value $s {
             dict lappend curves $name [db $value]
         }
-        dict lappend curves power [expr {[mag [lindex [{*}$command $f] 2]] ** 2}]
+        dict lappend curves power [expr {[mag [lindex $s 2]] ** 2}]
     }
     set s21 [dict get $curves s21]
     set power [dict get $curves power]

@@ -7,10 +7,12 @@ set sp_deck [file join $root benches sp.sp]
 # NETWORKS
 # Each gives its S-parameters at f from the values in its case netlist.
 proc pad_s {f} {
-    set loss [dict get [rf::case_values pad_6db.spice] loss]
+    set values [rf::case_values pad_6db.spice]
+    set loss [dict get $values loss]
+    set z0 [dict get $values z0]
     set k [expr {sqrt($loss)}]
-    set series [rf::resistor [expr {50.0 * ($k - 1) / ($k + 1)}]]
-    set shunt [rf::inverse [rf::resistor [expr {100.0 * $k / ($loss - 1)}]]]
+    set series [rf::resistor [expr {$z0 * ($k - 1) / ($k + 1)}]]
+    set shunt [rf::inverse [rf::resistor [expr {2 * $z0 * $k / ($loss - 1)}]]]
     # The T pad is a series arm, a shunt arm and a series arm in a chain.
     set a [rf::add {1.0 0.0} [rf::mul $series $shunt]]
     set b [rf::add [rf::scale $series 2.0] [rf::mul [rf::mul $series $shunt] $series]]
@@ -85,8 +87,8 @@ proc sp_case {name command args} {
             set result [rf::near $found $figure $value 0.5%]
         } elseif {$figure eq "s11_max_db" || $figure eq "s22_max_db"} {
             # A matched port is far below any limit, where dB has no meaning to 0.05.
-            set result [expr {$value < -100 && [dict get $found $figure] < -100 ? "ok"
-                : [rf::near $found $figure $value 0.05]}]
+            set result [expr {$value < -100 && [dict exists $found $figure]
+                && [dict get $found $figure] < -100 ? "ok" : [rf::near $found $figure $value 0.05]}]
         } else {
             set result [rf::near $found $figure $value 0.05]
         }
@@ -193,21 +195,26 @@ test sp-unilateral "a network with S12 = 0 has no finite K and fails the run" -b
     list $status [dict exists $found k_min] [string match {*k_min*} $output]
 } -result {1 0 1}
 
-test sp-dut-missing "the sp deck refuses a DUT netlist that is not there" -body {
-    lassign [rf::run sp_dut_missing $sp_deck [rf::case nowhere.spice] -corner tt] status found output
-    list $status [dict size $found] [string match {*no DUT netlist at*} $output]
-} -result {2 0 1}
+# Every RF deck, on a DUT that is missing, on one that is cut, and with a
+# figure expected that it never prints.
+foreach {bench good printed} {sp pad_6db s21_min_db noise pad_6db nf_max_db iip3 cubic iip3_dbm} {
+    set deck [file join $root benches $bench.sp]
+    test $bench-dut-missing "the $bench deck refuses a DUT netlist that is not there" -body {
+        lassign [rf::run ${bench}_dut_missing $deck [rf::case nowhere.spice] -corner tt] status found output
+        list $status [dict size $found] [string match {*no DUT netlist at*} $output]
+    } -result {2 0 1}
 
-test sp-dut-garbled "the sp deck refuses a DUT netlist cut before its .ends" -body {
-    lassign [rf::run sp_dut_garbled $sp_deck [rf::case garbled.spice] -corner tt] status found output
-    list $status [dict size $found] [string match {*ends inside the .subckt*} $output]
-} -result {2 0 1}
+    test $bench-dut-garbled "the $bench deck refuses a DUT netlist cut before its .ends" -body {
+        lassign [rf::run ${bench}_dut_garbled $deck [rf::case garbled.spice] -corner tt] status found output
+        list $status [dict size $found] [string match {*ends inside the .subckt*} $output]
+    } -result {2 0 1}
 
-test sp-expect-unprinted "a figure that signoff expects and the deck never prints fails the run" -body {
-    lassign [rf::run sp_expect_unprinted $sp_deck [rf::case pad_6db.spice] -corner tt \
-        -expect s21_min_db,gain_db] status found output
-    list $status [string match {*figure gain_db was not printed*} $output]
-} -result {1 1}
+    test $bench-expect-unprinted "the $bench run fails when a figure that signoff expects is never printed" -body {
+        lassign [rf::run ${bench}_expect_unprinted $deck [rf::case $good.spice] -corner tt \
+            -expect $printed,gain_db] status found output
+        list $status [string match {*figure gain_db was not printed*} $output]
+    } -result {1 1}
+}
 
 # CALIBRATION RUN
 test calibrate-unknown-file "make calibrate's runner refuses a name that is no test file, before it deletes anything" -body {
