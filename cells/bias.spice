@@ -1,5 +1,5 @@
-* bias: PTAT plus CTAT reference, servo-held replica of the M1/M2 stack, gate filter for RG1
-.subckt bias VDD VSS VG1
+* bias: PTAT plus CTAT reference, servo on the stack's M2 drain, gate filter for RG1
+.subckt bias VDD VSS VG1 SENSE
 
 * RPPD UNIT
 * every resistor below is a count of one rppd segment, w = 1 um and l = 2 um
@@ -17,15 +17,17 @@ xr2a ref_a VSS VSS r2_chain
 xr2b ref_b VSS VSS r2_chain
 
 * REFERENCE AMPLIFIER
+* The NMOS loads set most of its offset, so they are 8u/8u. N7 runs at their
+* density so that the amplifier settles balanced, and the larger loads need
+* the 60 um cap_cmim to keep the loop through ref_pg from ringing.
 xpt ref_tail ref_pg VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=2
 xpia ref_la ref_a ref_tail VDD sg13_lv_pmos w=8u l=2u ng=1 m=2
 xpib ref_o1 ref_b ref_tail VDD sg13_lv_pmos w=8u l=2u ng=1 m=2
-xnla ref_la ref_la VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
-xnlb ref_o1 ref_la VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
-* N7 runs at the density of the loads, so the amplifier settles balanced
-xn7 ref_pg ref_o1 VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+xnla ref_la ref_la VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=1
+xnlb ref_o1 ref_la VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=1
+xn7 ref_pg ref_o1 VSS VSS sg13_lv_nmos w=8u l=8u ng=1 m=1
 xpd ref_pg ref_pg VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=1
-xcref ref_o1 VSS cap_cmim w=30u l=30u
+xcref ref_o1 VSS cap_cmim w=60u l=60u
 
 * START-UP
 * While N1 carries no current, sup_x is pulled high and xninj pulls ref_pg
@@ -37,38 +39,38 @@ xnsense sup_x ref_a VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m=1
 xninj ref_pg sup_x VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 
 * NMOS MIRROR FROM THE REFERENCE
-* stacked diodes, so that the cascoded sink under srv_ref copies at equal VDS.
-* The PMOS legs are 4u/4u because at 1u/8u they needed 1.05 V of VSG at ss, and
-* xpm, with mir_c two diodes up, fell into triode at 1.14 V.
+* stacked diodes, so that the cascoded sink under srv_ref copies at equal VDS
 xpm mir_c ref_pg VDD VDD sg13_lv_pmos w=4u l=4u ng=1 m=4
 xnmc mir_c mir_c mir_n VSS sg13_lv_nmos w=8u l=1u ng=1 m=4
-xnm mir_n mir_n VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=4
+xnm mir_n mir_n VSS VSS sg13_lv_nmos w=2u l=16u ng=1 m=4
 
 * SERVO REFERENCE LEVEL
 * srv_ref sits as far below VDD as the drain of M2 at the design current
 xnrefc srv_ref mir_c ref_sink VSS sg13_lv_nmos w=8u l=1u ng=1 m=4
-xnref ref_sink mir_n VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=4
+xnref ref_sink mir_n VSS VSS sg13_lv_nmos w=2u l=16u ng=1 m=4
 xrref VDD srv_ref VSS rref_chain
 
-* REPLICA STACK
-* MB1 and MB2 are M1 and M2 over 40, with RD2, LD1 and LS1 scaled by 40
-xrtop VDD srv_d2 VSS rtop_chain
-xmb2 srv_d2 VDD srv_s2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=3
-xrld1 srv_s2 srv_d1 VSS rld1_chain
-xmb1 srv_d1 srv_g srv_s1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=2
-xrls1 srv_s1 VSS VSS rls1_chain
+* STACK SENSE
+* The servo reads the drain of M2 itself, through an rppd and cap_cmim filter
+* that keeps the RF off it, so RD2 and LD2 carry the current that RREF sets
+* whatever the spirals' corner.
+xrsense SENSE srv_d2 VSS rsense_chain
+xcsense srv_d2 VDD cap_cmim w=20u l=20u
 
 * SERVO AMPLIFIER
-xnst srv_tail mir_n VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=2
-* The inputs sit near VDD, so they run strongly inverted and the loads wide
-* to leave the pair some drain-source voltage.
-xnir srv_lr srv_ref srv_tail VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
-xnid srv_o1 srv_d2 srv_tail VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
+* The inputs sit about 0.13 V below VDD. The pair's VDS is what the loads'
+* VSG leaves, so the loads are wide and short, and the pair is as large as
+* that VDS allows at ss and 1.14 V.
+xnst srv_tail mir_n VSS VSS sg13_lv_nmos w=2u l=16u ng=1 m=2
+xnir srv_lr srv_ref srv_tail VSS sg13_lv_nmos w=3u l=6u ng=1 m=1
+xnid srv_o1 srv_d2 srv_tail VSS sg13_lv_nmos w=3u l=6u ng=1 m=1
 xplr srv_lr srv_lr VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1 m=1
 xplo srv_o1 srv_lr VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1 m=1
 xp6 srv_g srv_o1 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1 m=2
-xn6 srv_g mir_n VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=2
-xcc srv_g srv_o1 cap_cmim w=10u l=10u
+xn6 srv_g mir_n VSS VSS sg13_lv_nmos w=2u l=16u ng=1 m=2
+* The loop runs through the gate filter, RG1 and M1, so the Miller cap sets a
+* pole well below the filter's.
+xcc srv_g srv_o1 cap_cmim w=50u l=50u
 
 * GATE FILTER
 xrf srv_g VG1 VSS rf_chain
@@ -259,30 +261,33 @@ x27 n26 n27 sub rppd_unit
 x28 n27 n28 sub rppd_unit
 x29 n28 n29 sub rppd_unit
 x30 n29 n30 sub rppd_unit
-x31 n30 minus sub rppd_unit
+x31 n30 n31 sub rppd_unit
+x32 n31 n32 sub rppd_unit
+x33 n32 minus sub rppd_unit
 .ends rref_chain
 
-.subckt rtop_chain plus minus sub
-x1 plus s0n1 sub rppd_unit
-x2 s0n1 s0n2 sub rppd_unit
-x3 s0n2 minus sub rppd_unit
-x4 plus s1n1 sub rppd_unit
-x5 s1n1 s1n2 sub rppd_unit
-x6 s1n2 minus sub rppd_unit
-.ends rtop_chain
-
-.subckt rld1_chain plus minus sub
-x1 plus minus sub rppd_unit
-x2 plus minus sub rppd_unit
-.ends rld1_chain
-
-.subckt rls1_chain plus minus sub
-x1 plus minus sub rppd_unit
-x2 plus minus sub rppd_unit
-x3 plus minus sub rppd_unit
-x4 plus minus sub rppd_unit
-x5 plus minus sub rppd_unit
-.ends rls1_chain
+.subckt rsense_chain plus minus sub
+x1 plus n1 sub rppd_unit
+x2 n1 n2 sub rppd_unit
+x3 n2 n3 sub rppd_unit
+x4 n3 n4 sub rppd_unit
+x5 n4 n5 sub rppd_unit
+x6 n5 n6 sub rppd_unit
+x7 n6 n7 sub rppd_unit
+x8 n7 n8 sub rppd_unit
+x9 n8 n9 sub rppd_unit
+x10 n9 n10 sub rppd_unit
+x11 n10 n11 sub rppd_unit
+x12 n11 n12 sub rppd_unit
+x13 n12 n13 sub rppd_unit
+x14 n13 n14 sub rppd_unit
+x15 n14 n15 sub rppd_unit
+x16 n15 n16 sub rppd_unit
+x17 n16 n17 sub rppd_unit
+x18 n17 n18 sub rppd_unit
+x19 n18 n19 sub rppd_unit
+x20 n19 minus sub rppd_unit
+.ends rsense_chain
 
 .subckt rf_chain plus minus sub
 x1 plus n1 sub rppd_unit

@@ -4,10 +4,8 @@
 set chains {
     r1_chain   {1 40}
     r2_chain   {1 100}
-    rref_chain {1 31}
-    rtop_chain {2 3}
-    rld1_chain {2 1}
-    rls1_chain {5 1}
+    rref_chain {1 33}
+    rsense_chain {1 20}
     rf_chain   {1 20}
 }
 set marker "* RPPD CHAINS, written by cells/chains.tcl from here on"

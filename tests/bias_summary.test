@@ -328,6 +328,153 @@ test bias-summary-mismatch-none "a file without samples is refused" -body {
     list $status [string match {*grid.txt has 0 mismatch sample(s)*} $output]
 } -result {2 1}
 
+# STACK SENSE
+# sense_low and sense_high are grids of the second round's kind at two RREF
+# counts, and the sample files sit at the crossing and at ff_hot.
+set sense_low [summary_case sense_low]
+set sense_high [summary_case sense_high]
+set sense_samples [list [summary_case sense_crossing] [summary_case sense_ff_hot]]
+
+foreach {name servo expected} {inside 20.0 pass past 20.1 fail past_under -20.1 fail} {
+    test bias-summary-servo-$name "a servo error of $servo mV gives $expected" -body {
+        lassign [summarize spread [variant sense_low servo_$name [list ss_wcs_cold_low servo_mv $servo]]] status output
+        list $status [verdict $output servo_error]
+    } -result [list 1 [format "%s servo_error: worst |V(sensed drain of M2) - V(srv_ref)| = %.3f mV\
+        in run ss_wcs_cold_low, limit 20 mV" $expected [expr {abs($servo)}]]]
+}
+
+test bias-summary-shape "the shape is the highest at 1.26 V and the lowest at 1.14 V over ff_hot" -body {
+    lassign [summarize spread $sense_low] status output
+    list [printed $output {^shape_high = .*$}] [printed $output {^shape_low = .*$}]
+} -result [list \
+    "shape_high = 1.200 (highest at 1.26 V, ss_bcs_hot_high, 6.000 mA, over ff_hot, ff_hot, 5.000 mA)" \
+    "shape_low = 0.800 (lowest at 1.14 V, ss_wcs_cold_low, 4.000 mA, over ff_hot)"]
+
+test bias-summary-shape-no-ff-hot "a grid without ff_hot fails the shape" -body {
+    lassign [summarize spread [variant sense_low shape_no_ff_hot {} ff_hot]] status output
+    list $status [printed $output {^fail shape: .*$}]
+} -result {1 {fail shape: no ff_hot run (ff/bcs/85/1.26) with seed=0}}
+
+test bias-summary-mismatch-worst-ratio "the worst ratio is the greatest sample over the grid's nominal run" -body {
+    lassign [summarize mismatch [summary_case sense_crossing] $sense_low] status output
+    list $status [printed $output {^worst_ratio = .*$}]
+} -result {0 {worst_ratio = 1.0500 (greatest sample over the nominal run ss_bcs_hot_high, 6.0000 mA)}}
+
+foreach {name edits seed} {
+    second {} 2
+    third  {crossing_seed2 istack_ma 6.05 crossing_seed3 istack_ma 6.30} 3
+} {
+    test bias-summary-worst-sample-$name "the worst sample is seed $seed in either order" -body {
+        lassign [summarize mismatch [variant sense_crossing worst_$name $edits] $sense_low] status output
+        printed $output {^max_ma = .*$}
+    } -result "max_ma = 6.3000 (seed $seed)"
+}
+
+test bias-summary-mismatch-no-nominal "samples at a point that the grid lacks are refused" -body {
+    lassign [summarize mismatch [summary_case sense_crossing] [variant sense_low no_nominal {} ss_bcs_hot_high]] \
+        status output
+    list $status [string match {*no_nominal.txt has no run with seed=0 at ss/bcs/85/1.26*} $output]
+} -result {2 1}
+
+test bias-summary-crossing "the crossing is the highest 1.26 V run that is no locked corner" -body {
+    summarize crossing $sense_high
+} -result {0 {ss_bcs_hot_high ss bcs 85 1.26}}
+
+test bias-summary-crossing-none "a grid without a 1.26 V crossing is refused" -body {
+    lassign [summarize crossing [variant sense_low no_crossing {} ss_bcs_hot_high]] status output
+    list $status [string match {*has no crossing at 1.26 V*} $output]
+} -result {2 1}
+
+# LIMIT
+# The crossing's Pdc with its worst sample is 1.26 * (6.00 * 1.05 + 0.05) mW
+# at 5 mA of design and 1.26 * (7.40 * 1.05 + 0.05) mW at 6 mA.
+proc bias_limit {args} {
+    global sense_samples
+    summarize limit {*}$args -- {*}$sense_samples
+}
+
+test bias-summary-limit-pdc "the limit is where the crossing's worst sample reaches 9.7 mW" -body {
+    lassign [bias_limit $sense_low $sense_high] status output
+    list $status [printed $output {^limit_ma = .*$}] [printed $output {^other .*$}]
+} -result [list 0 [format "limit_ma = %.4f (design current at tt, bound by pdc at ss/bcs/85/1.26)" \
+    [expr {5 + (9.7 - 1.26 * (6 * 1.05 + 0.05)) / (1.26 * (7.4 * 1.05 + 0.05) - 1.26 * (6 * 1.05 + 0.05))}]] \
+    {other 1.26 V points take the greatest worst_ratio, 1.0500}]
+
+test bias-summary-limit-base-grid "the worst ratios are taken against the first grid given" -body {
+    lassign [bias_limit $sense_high $sense_low] status output
+    printed $output {^worst_ratio ss/bcs/85/1.26 = .*$}
+} -result [format "worst_ratio ss/bcs/85/1.26 = %.4f (seed 2 of sense_crossing.txt)" [expr {6.30 / 7.40}]]
+
+# Pdc at the higher grid just inside and just past 9.7 mW: 7.2766 mA and
+# 7.2918 mA with the worst ratio 1.05 and 0.05 mA of bias current
+foreach {name crossing expected} {
+    inside 7.2766 {1 {} {fail limit: every constraint holds at the highest grid}}
+    past   7.2918 {0 pdc {}}
+} {
+    test bias-summary-limit-pdc-$name "a crossing of $crossing mA at the higher grid: [lindex $expected 1]" -body {
+        lassign [bias_limit $sense_low [variant sense_high pdc_$name [list ss_bcs_hot_high istack_ma $crossing]]] \
+            status output
+        list $status [lindex [regexp -inline {bound by (\S+)} [printed $output {^limit_ma = .*$}]] 1] \
+            [printed $output {^fail limit: every constraint holds at the highest grid}]
+    } -result $expected
+}
+
+# The cold margin at the higher grid just past and at the headroom rule,
+# with the crossing's Pdc kept below 9.7 mW
+foreach {name vds1 expected} {at 350 none past 349.9 headroom} {
+    test bias-summary-limit-headroom-$name "a margin of [expr {$vds1 - 250}] mV at the higher grid binds: $expected" -body {
+        lassign [bias_limit $sense_low [variant sense_high headroom_$name \
+            [list ss_bcs_hot_high istack_ma 7.2 ss_wcs_cold_low vds1_mv $vds1]]] status output
+        list $status [printed $output {^limit_ma = .*$}]
+    } -result [expr {$expected eq "none" ? {1 {}} : [list 0 [format \
+        "limit_ma = %.4f (design current at tt, bound by headroom at ss/wcs/-40/1.14)" [expr {5 + 50 / 50.1}]]]}]
+}
+
+# Two sampled points in both orders: the unsampled 1.26 V points take the
+# greater ratio.
+foreach {name edits greatest} {
+    crossing_greater {} 1.0500
+    ff_hot_greater {ff_hot_seed3 istack_ma 5.40} 1.0800
+} {
+    test bias-summary-limit-greatest-$name "unsampled points take the greater worst ratio, $greatest" -body {
+        lassign [summarize limit $sense_low $sense_high -- [summary_case sense_crossing] \
+            [variant sense_ff_hot greatest_$name $edits]] status output
+        printed $output {^other .*$}
+    } -result "other 1.26 V points take the greatest worst_ratio, $greatest"
+}
+
+foreach {name arguments pattern} {
+    one_grid      {sense_low -- sense_crossing}                     {*a limit needs grids at two or more RREF counts*}
+    no_separator  {sense_low sense_high sense_crossing}             {*no -- between the grids and the samples*}
+    no_samples    {sense_low sense_high --}                         {*a limit needs mismatch samples at one point or more*}
+    same_design   {sense_low sense_low_copy -- sense_crossing}      {*have the same design current*}
+    other_points  {sense_low sense_short -- sense_crossing}         {*does not hold the points of*}
+    replica_grid  {grid sense_high -- sense_crossing}               {*grid.txt is not a results file of the stack sense*}
+    sampled_twice {sense_low sense_high -- sense_crossing sense_crossing} {*samples ss/bcs/85/1.26 a second time*}
+    no_tt         {sense_no_tt sense_high -- sense_crossing}        {*has no run with seed=0 at tt/typ/27/1.2, the design point*}
+    off_grid      {sense_low sense_high -- sense_cold}              {*sense_low.txt has no run with seed=0 at ss/bcs/-40/1.26*}
+} {
+    test bias-summary-limit-refuse-$name "a limit with $name is refused" -body {
+        variant sense_low sense_low_copy
+        variant sense_low sense_short {} ss_wcs_cold_low
+        variant sense_low sense_no_tt {} tt
+        variant sense_crossing sense_cold {crossing_seed1 temp -40 crossing_seed2 temp -40 crossing_seed3 temp -40
+            crossing_seed4 temp -40}
+        set paths {}
+        foreach argument $arguments {
+            if {$argument eq "--"} {
+                lappend paths --
+            } elseif {[file exists [file join $summary_dir $argument.txt]]} {
+                lappend paths [file join $summary_dir $argument.txt]
+            } else {
+                lappend paths [summary_case $argument]
+            }
+        }
+        lassign [summarize limit {*}$paths] status output
+        list $status [string match $pattern $output]
+    } -result {2 1}
+}
+
 # TABLE
 proc read_table {path} {
     set channel [open $path r]
@@ -337,31 +484,35 @@ proc read_table {path} {
     return [list $first [string range $text [string length $first] end]]
 }
 
-test bias-summary-table "the table holds the design current, ratios to it, and s" -body {
+proc bias_table {out args} {
+    global sense_low sense_high sense_samples
+    summarize table {*}$args -- {*}$sense_samples $out
+}
+
+test bias-summary-table "the table holds the design current, ratios, margins, worst ratios, shape and limit" -body {
     set out [file join $summary_dir table.tcl]
-    lassign [summarize table $grid $out] status output
+    lassign [bias_table $out $sense_low $sense_high] status output
     lassign [read_table $out] first table
     list $status [dict keys $table] [dict get $table design_ma] [dict size [dict get $table runs]] \
-        [dict get $table runs ff_bcs_cold_high] [dict get $table spread]
-} -result [list 0 {design_ma runs spread} 6 17 \
-    [list process ff res bcs temp -40 vdd 1.26 stack_ratio [format %.4f [expr {6.60 / 6.00}]] bias_ma 0.23] \
-    [format %.3f [expr {6.60 / 5.20}]]]
+        [dict get $table runs ss_bcs_hot_high] [dict get $table shape_high] [dict get $table limit_binds]
+} -result [list 0 {design_ma runs spread shape_high shape_low worst_ratio_elsewhere limit_ma limit_binds} 5 4 \
+    {process ss res bcs temp 85 vdd 1.26 stack_ratio 1.2000 bias_ma 0.05 margin_mv 200.0 worst_ratio 1.0500} \
+    1.200 {pdc ss/bcs/85/1.26}]
 
 test bias-summary-table-generated "the first line of the table says it is generated, and from what" -body {
     lindex [read_table [file join $summary_dir table.tcl]] 0
-} -result "# Generated by study/bias_block/summarize.tcl from $grid; do not edit."
+} -result "# Generated by study/bias_block/summarize.tcl from $sense_low and its sweep and samples; do not edit."
 
 test bias-summary-table-refused "a refused results file writes no table" -body {
     set out [file join $summary_dir table_refused.tcl]
-    lassign [summarize table [summary_case unknown_key] $out] status output
+    lassign [bias_table $out [summary_case unknown_key] $sense_high] status output
     list $status [file exists $out] [glob -nocomplain -directory $summary_dir *.tmp]
 } -result {2 0 {}}
 
-test bias-summary-table-no-design-point "a results file without tt writes no table" -body {
-    set out [file join $summary_dir table_no_tt.tcl]
-    lassign [summarize table [variant grid no_tt {} tt] $out] status output
-    list $status [string match {*no_tt.txt has no run with seed=0 at tt/typ/27/1.2*} $output] \
-        [file exists $out]
+test bias-summary-table-no-limit "a sweep that does not reach the limit writes no table" -body {
+    set out [file join $summary_dir table_no_limit.tcl]
+    lassign [bias_table $out $sense_low [variant sense_high table_low {ss_bcs_hot_high istack_ma 7.0}]] status output
+    list $status [string match {*so the sweep does not reach the limit*} $output] [file exists $out]
 } -result {1 1 0}
 
 # REFUSALS

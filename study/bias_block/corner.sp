@@ -1,4 +1,4 @@
-Stack and replica operating point of the LNA bias
+Stack operating point of the LNA bias with the servo on the stack
 xdut RFIN RFOUT VDD VSS lna
 vsupply supply 0 {vdd}
 rfeed supply VDD 0.1
@@ -17,29 +17,28 @@ let istack = @n.xdut.xm1.nsg13_lv_nmos[ids]
 let istack_ma = istack * 1000
 let ibias_ma = (idd - istack) * 1000
 let vds1_mv = (v(xdut.d1) - v(xdut.s1)) * 1000
-let vds_mb1_mv = (v(xdut.xbias.srv_d1) - v(xdut.xbias.srv_s1)) * 1000
 let vdss1_mv = @n.xdut.xm1.nsg13_lv_nmos[vdss] * 1000
-let vg_mb1_mv = v(xdut.xbias.srv_g) * 1000
+let servo_mv = (v(xdut.xbias.srv_d2) - v(xdut.xbias.srv_ref)) * 1000
+let vg1_mv = v(xdut.vg1) * 1000
 let iref_ua = @n.xdut.xbias.xpa.nsg13_lv_pmos[ids] * 1e6
 let startup_na = @n.xdut.xbias.xninj.nsg13_lv_nmos[ids] * 1e9
+let pullup_na = abs(@n.xdut.xbias.xpsu1.nsg13_lv_pmos[ids]) * 1e9
 echo istack_ma = $&istack_ma
 echo ibias_ma = $&ibias_ma
 echo vds1_mv = $&vds1_mv
-echo vds_mb1_mv = $&vds_mb1_mv
 echo vdss1_mv = $&vdss1_mv
-echo vg_mb1_mv = $&vg_mb1_mv
+echo servo_mv = $&servo_mv
+echo vg1_mv = $&vg1_mv
 echo iref_ua = $&iref_ua
 echo startup_na = $&startup_na
-let pullup_na = abs(@n.xdut.xbias.xpsu1.nsg13_lv_pmos[ids]) * 1e9
 echo pullup_na = $&pullup_na
 
 * SATURATION
 * sat_mv is the least |VDS| - |vdss| over the reference, its amplifier, the
-* mirrors, the servo amplifier and the replica. The start-up devices are left
-* out: in the wanted state their pull-ups and sense device sit in triode and
-* the injector is off, by design. Diode-connected devices are left out too:
-* they cannot leave saturation, and PSP's vdss in weak inversion can exceed a
-* small VGS.
+* mirrors and the servo amplifier. The start-up devices are left out, because
+* in the wanted state their pull-ups and sense device sit in triode and the
+* injector is off. Diode-connected devices are left out too. They cannot leave
+* saturation, and PSP's vdss in weak inversion can exceed a small VGS.
 let sat_mv = 1e6
 let sat_xpa = (abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xpa.nsg13_lv_pmos[vdss])) * 1000
 echo sat_xpa = $&sat_xpa
@@ -89,12 +88,6 @@ let sat_mv = min(sat_mv, sat_xnid)
 let sat_xn6 = (abs(@n.xdut.xbias.xn6.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xn6.nsg13_lv_nmos[vdss])) * 1000
 echo sat_xn6 = $&sat_xn6
 let sat_mv = min(sat_mv, sat_xn6)
-let sat_xmb1 = (abs(@n.xdut.xbias.xmb1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmb1.nsg13_lv_nmos[vdss])) * 1000
-echo sat_xmb1 = $&sat_xmb1
-let sat_mv = min(sat_mv, sat_xmb1)
-let sat_xmb2 = (abs(@n.xdut.xbias.xmb2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmb2.nsg13_lv_nmos[vdss])) * 1000
-echo sat_xmb2 = $&sat_xmb2
-let sat_mv = min(sat_mv, sat_xmb2)
 echo sat_mv = $&sat_mv
 .endc
 .end
