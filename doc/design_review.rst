@@ -75,7 +75,7 @@ First review
      - blocker
      - A constant-gm reference with a start-up branch holds the stack near 6 mA at ss_hot within a spread of about 1.25 to 1, and widths are chosen at ss_hot.
      - spec:s21_min at ss_hot after extraction, and the start-up bench
-     - open. The bias block of study/bias_block holds the stack between 5.55 mA and 5.74 mA at the four locked corners, but its spread over the crossings is 1.535 against 1.25 (DR15 below), and spec:s21_min needs the LNA.
+     - open. The bias block of study/bias_block holds the stack between 5.50 mA and 5.73 mA at the four locked corners, but its spread over the crossings is 1.648 against 1.25 (DR15 below), and spec:s21_min needs the LNA.
    * - DR11
      - Below the zero-temperature point, current rises with temperature, so ff at 85 C and 1.26 V gave 9.55 mW with the mirror.
      - major
@@ -270,25 +270,77 @@ The gate of M2 is now tied to VDD, and M1 is biased from a servo-held replica of
      - serious
      - A servo amplifier on the gate of MB1 holds the drain of MB2 as far below VDD as the drain of M2, with a scaled RD2 above the replica. The locked row pdc_mc holds Pdc over mismatch at ff_hot and ff_cold.
      - the bias block's table of VDS(MB1) against VDS1 at every corner and crossing, and spec:pdc_mc
-     - VDS(MB1) is within 10.58 mV of VDS1 (limit 20 mV) and VDS1 at least 106.48 mV above vdss1 (limit 100 mV) at all 19 points, checked by study/bias_block/summarize.tcl. spec:pdc_mc waits for the LNA.
+     - In the first round VDS(MB1) was within 10.58 mV of VDS1 (limit 20 mV). The second round's servo senses the drain of M2 itself (DR23), so no copy is left, and its error is at most 0.154 mV. VDS1 is at least 149.66 mV above vdss1 (limit 100 mV) at all 19 points, checked by study/bias_block/summarize.tcl. spec:pdc_mc waits for the LNA.
    * - DR15
      - A weak-inversion multiplier is close to PTAT, so a stack sized at ss_hot carries 0.63 times that current in the cold and loses about 2.7 dB of S21. The spread had no temperature axis.
      - serious
      - The spread s is the highest stack current at 1.26 V over the lowest at 1.14 V, crossings included. The reference sums a PTAT and a CTAT current, and its current at -40 C stays within 5% of that at 85 C.
      - the bias block's study at every locked corner and crossing
-     - The -40 C to 85 C drift is at most 3.72%. s is 1.535 against the plan's 1.25 after three attempts and two re-weightings, and stays a listed miss (bias-plan-spread) with that figure.
+     - The -40 C to 85 C drift of cells/bias.spice is at most 4.03%. s is 1.648 against the plan's 1.25 after seven attempts and two re-weightings, and stays a listed miss (bias-plan-spread) with that figure.
    * - DR16
      - A start-up bench that compared the final current with the sizer's one value within 10% failed a correct start at ff_cold.
      - moderate
      - startup_ratio compares the final current with the .op current of the same netlist and corner, the wanted state forced by .nodeset, within 2%.
      - the startup bench at every corner with both ramps, and a deliberate test bug that removes the start-up branch
-     - startup_ratio lies between 0.999999 and 1.00022 at all 19 points with both ramps (tests/startup.test at the four locked corners). Without the branch the 100 ns ramp fails everywhere, but the 10 ms ramp still starts at the locked corners, so startup-fault-slow-ramp is a listed miss. The row startup_ratio in signoff/lna.toml waits for the LNA.
+     - startup_ratio lies between 0.999999 and 1.00015 at all 19 points with both ramps (tests/startup.test at the four locked corners). Without the branch the 100 ns ramp fails everywhere, and the 10 ms ramp leaves the second round's block off at 9 points, ff_cold among them, so startup-fault-slow-ramp passes. The row startup_ratio in signoff/lna.toml waits for the LNA.
    * - DR17
      - Extraction merges VSS into one node, so a ground path shared by the return of LS1 and of M2's signal current closes a loop that raises the gain from about 4 GHz.
      - moderate
      - LS1's ground return has its own path to the VSS pin, and pex.tcl writes each shared VSS segment as its own inductor.
      - K and delta on that extraction, and a layout fact test that LS1's return shares no segment
      - open, the LNA is not laid out
+
+Bias block, second round
+------------------------
+
+DR19 to DR25 came from the review of the plan's bias budget. DR20 to DR25 concern the bias block, and their state comes from the run of study/bias_block/run.sh recorded in that study's summary (Bias block over corners and crossings, in its note). DR19 waits for the gain study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 20 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - state
+   * - DR20
+     - The first bias block spread s = 1.535 with a sigma of 4.3% to 4.5%, the split of that sigma was unknown, and its reference traded the MOS corner against temperature.
+     - serious
+     - The sigma split by device group with a sensitivity calculation checked against Monte Carlo, a redesign toward 1.5%, and a reference whose MOS-corner terms cancel, each recorded as an attempt.
+     - scripts/mismatch_split.tcl with tests/mismatch_split.test (a degenerated mirror against its hand formula, its predicted sigma against 60 samples within 0.7 to 1.4, the rppd unit against 200 samples within 15%), the study's attempts 4 to 7, tests/bias_study.test (prediction against 20 samples within 0.67 to 1.5)
+     - open. The split of cells/bias.spice predicts 2.83% at tt against 3.66% from 20 samples, led by the servo amplifier (2.08%), the reference core (1.34%) and its amplifier (1.05%). The short-channel constant-gm core brings shape_high to 1.087 but costs 9.7% of sigma, or 4.4% at four times its area and 0.17 mA, and its amplifier's tail leaves saturation at ss and 1.14 V. The rppd head share is a model-only gain, and no attempt uses it. The misses bias-plan-spread and bias-plan-mismatch_* stay listed.
+   * - DR21
+     - The worst power case is the crossing ss, bcs, 85 C, 1.26 V, at 1.22 times the design current against 0.98 at ff_hot.
+     - serious
+     - The current budget covers every 1.26 V case with its worst sample, and the table's shape against ff_hot is the figure to design for.
+     - summarize.tcl limit and table, with tests/bias_summary.test (cases just inside and just past 9.7 mW, grids and worst samples in both orders)
+     - open. The crossing still runs 1.252 times ff_hot in cells/bias.spice. The highest design current is 5.796 mA at tt (5.853 mA at ff_hot), bound by Pdc at that crossing with its worst sample.
+   * - DR22
+     - The headroom at the slow cold crossings capped ff_hot near 5.7 mA with LD1 of 6 ohm and LS1 of 3 ohm.
+     - serious
+     - A headroom limit from the table at every case.
+     - summarize.tcl limit, with cases just at and just past 100 mV
+     - fixed for the bench DUT's leaves. With the catalogue's spirals (LD1 2.53 ohm, LS1 0.68 ohm at typ) the least VDS1 margin is 149.66 mV at the design current and 132.90 mV at 6.142 mA, so the headroom does not bind below the Pdc limit. Other leaves need the table run again.
+   * - DR23
+     - The replica's rppd copies of LD1 and LS1 did not follow the spirals' TopMetal2 corner, which moved the table by 5% to 7%.
+     - serious
+     - The servo senses the drain of M2 through an rppd and cap_cmim filter, and the bench DUT's spirals follow the spiral model at each res corner.
+     - cells/stack_dc.spice with the catalogue's leaves, tests/bias_study.test (each spiral's parameters equal its cell's)
+     - fixed. The stack carries the current at which RD2 and LD2 drop what RREF drops. RD2 is made of RREF's segment, and LD2's TopMetal2 spread adds about 4% to the rppd part of s, which is now 1.312.
+   * - DR24
+     - pdc_mc's worst case, ff_cold, had no measured sigma, and the table held no worst-sample ratio.
+     - moderate
+     - 20 samples at ff_cold and the highest 1.26 V crossing too, and a worst-sample ratio for each sampled point in the table.
+     - the study's mc7 sets and data/bias_table.tcl, tests/bias_summary.test (the worst sample in both orders)
+     - fixed. Worst ratios 1.0495 at tt, 1.0560 at ff_hot, 1.0548 at ff_cold and 1.0437 at the crossing. The sizer's use of them waits for the sizer.
+   * - DR25
+     - The budget rows were taken at 10 mW with a fixed bias current.
+     - moderate
+     - The rows at 9.7 mW with the bias current scaled, and a case just past 9.7 mW.
+     - summarize.tcl limit, which takes each grid's own bias current
+     - open for the sizer. The bias block's own current no longer scales with the stack, because the replica is gone. It is 0.031 mA to 0.049 mA over the 19 points, and the limit takes it at every point.
 
 Spiral model against the drawn path
 -----------------------------------

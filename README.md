@@ -43,8 +43,8 @@ Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 | m1_array | the same with 120 fingers (W = 240 um) | build/m1_array/m1_array.gds | cells/m1_array.spice |
 | lna | the LNA, not laid out yet | | |
 | spiral_1_40 to spiral_5_100 | one square TopMetal2 spiral each, 0.1 nH to 5.4 nH with its leads, with IND, PWell.block and a ptap tie; extracted by our own extraction (Spiral leaves) | build/spirals/NAME.gds | cells/NAME.spice |
-| bias | current reference, mirrors, start-up branch, servo-held replica of the M1/M2 stack and the VG1 filter; schematic only | | cells/bias.spice |
-| stack_dc | bench DUT with the LNA's ports: the bias block, RG1, RG2, M1 (160 um) and M2 (240 um), and the spirals' DC resistances as bench resistors; never signed off | | cells/stack_dc.spice |
+| bias | current reference, mirrors, start-up branch, servo that holds the drain of M2 at the drop of RREF, and the VG1 filter; schematic only | | cells/bias.spice |
+| stack_dc | bench DUT with the LNA's ports: the bias block, RG1, RG2, RD2, M1 (160 um), M2 (240 um), and spiral_2_120, spiral_3_100 and spiral_1_100 as LD2, LD1 and LS1 in the spiral model; never signed off | | cells/stack_dc.spice |
 
 cells/bias.spice is written by hand above its marker line. Below it, `tclsh cells/chains.tcl` types out the rppd chains from the counts at its top, and it must be run after a count changes. tests/chains.test holds the committed file equal to its output.
 
@@ -136,19 +136,20 @@ lib/devicetable.tcl reads a table strictly and interpolates linearly in VGS and 
 
 ## Studies
 
-study/bias_block runs the bias block at the four locked corners and every crossing, and writes data/bias_table.tcl, the stack current per corner and crossing that the sizer will read. Its README gives the design, the three recorded attempts and the figures. study/headroom and study/bias_spread hold the earlier probes.
+study/bias_block runs the bias block at the four locked corners and every crossing, and writes data/bias_table.tcl, the stack current per corner and crossing, the worst mismatch samples and the highest design current that the sizer will read. Its README gives the design, the seven recorded attempts of two rounds, the mismatch split and the figures. study/headroom and study/bias_spread hold the earlier probes.
 
 ```
-make bias-study    # study/bias_block/run.sh, about 80 s with six workers; WORKERS=N sets the count
+make bias-study    # study/bias_block/run.sh, about 4 min with eight workers; WORKERS=N sets the count
 ```
+
+`tclsh scripts/mismatch_split.tcl` predicts the mismatch sigma of a DC current by device group. It steps a source in series with every MOS gate and rppd chain of the DUT, and combines each sensitivity with the device's sigma from the kit's mismatch libraries (lib/mismatch.tcl). Its usage line lists the options, and study/bias_block/groups.txt is an example of its groups file.
 
 ## Listed misses
 
 A test named in tests/misses.txt fails for the reason written beside it. Its failure is printed on every run but does not fail it, and a listed test that passes fails the run, so the list stays true. It holds:
 
-- startup-fault-slow-ramp: without its start-up branch the bias block still starts on a 10 ms ramp at all four locked corners. It stays off only in the cold crossings.
-- bias-plan-spread: s is 1.535 against the plan's 1.25.
-- bias-plan-mismatch_tt and bias-plan-mismatch_ff_hot: the stack current's sigma over mean is 4.3% and 4.5% against the plan's 1.5%.
+- bias-plan-spread: s of the bias block is 1.648 against the plan's 1.25.
+- bias-plan-mismatch_tt, _ff_hot, _ff_cold and _crossing: the stack current's sigma over mean is 3.66%, 4.10%, 3.98% and 3.42% against the plan's 1.5%.
 
 ## Layout
 
