@@ -269,18 +269,21 @@ proc mismatch::rank {devices} {
         set sigma [combine [lmap {- value} $pairs {set value}]]
         lappend groups [dict create name $group sigma $sigma largest [largest $pairs]]
     }
-    set groups [lsort -command [list apply {{first second} {
-        set difference [expr {[dict get $second sigma] - [dict get $first sigma]}]
-        if {$difference != 0} {
-            return [expr {$difference > 0 ? 1 : -1}]
-        }
-        string compare [dict get $first name] [dict get $second name]
-    }}] $groups]
+    set groups [lsort -command [list mismatch::descending sigma name] $groups]
     set total [combine [lmap group $groups {dict get $group sigma}]]
     set largest_group [largest [concat {*}[lmap group $groups {
         list [dict get $group name] [dict get $group sigma]
     }]]]
     dict create groups $groups total $total largest_group $largest_group
+}
+
+# Orders dicts by one value, largest first, and by a name where they tie
+proc mismatch::descending {key tie first second} {
+    set difference [expr {[dict get $second $key] - [dict get $first $key]}]
+    if {$difference != 0} {
+        return [expr {$difference > 0 ? 1 : -1}]
+    }
+    string compare [dict get $first $tie] [dict get $second $tie]
 }
 
 # KIT FILES

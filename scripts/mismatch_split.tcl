@@ -902,13 +902,7 @@ foreach group [dict get $summary groups] {
             lappend members $device
         }
     }
-    set members [lsort -command [list apply {{first second} {
-        set difference [expr {[dict get $second contribution] - [dict get $first contribution]}]
-        if {$difference != 0} {
-            return [expr {$difference > 0 ? 1 : -1}]
-        }
-        string compare [dict get $first path] [dict get $second path]
-    }}] $members]
+    set members [lsort -command [list mismatch::descending contribution path] $members]
     foreach device $members {
         set line "device path=[dict get $device path] group=[dict get $device group] kind=[dict get $device kind]"
         foreach {key value} [dict get $device fields] {
