@@ -287,28 +287,41 @@ proc mismatch::descending {key tie first second} {
 }
 
 # KIT FILES
-# Logical lines of a SPICE library: continuations joined, comments and
-# trailing ';' remarks dropped. Each is {line text}.
-proc mismatch::logical_lines {text} {
-    set lines {}
+# Logical lines of SPICE text after its first skip lines, each {first last
+# text}: continuations joined, comments and trailing ';' and '$' remarks
+# dropped
+proc mismatch::joined_lines {text {skip 0} {where ""}} {
+    set entries {}
     set number 0
     foreach line [split $text \n] {
         incr number
+        if {$number <= $skip} {
+            continue
+        }
         regsub {;.*$} $line {} line
+        regsub {(^|\s)\$(\s.*)?$} $line {} line
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
         if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                refuse "line $number continues no line"
+            if {[llength $entries] == 0} {
+                refuse [string trimleft "$where line $number continues no line"]
             }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            lassign [lindex $entries end] first - joined
+            lset entries end [list $first $number "$joined [string range $line 1 end]"]
             continue
         }
-        lappend lines [list $number $line]
+        lappend entries [list $number $number $line]
     }
-    return $lines
+    return $entries
+}
+
+# Logical lines of a kit library, each {line text}
+proc mismatch::logical_lines {text} {
+    lmap entry [joined_lines $text] {
+        list [lindex $entry 0] [lindex $entry 2]
+    }
 }
 
 # name=value words of a line, with the blanks inside quotes and around '='

@@ -78,32 +78,10 @@ proc words {text where} {
     return $result
 }
 
-# Logical lines of a netlist, each {first last words}: continuations
-# joined, comments dropped. A deck's first line is its title.
+# Logical lines of a netlist, each {first last words}. A deck's first line
+# is its title.
 proc logical_lines {text path skip} {
-    set entries {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {$number <= $skip} {
-            continue
-        }
-        regsub {;.*$} $line {} line
-        regsub {(^|\s)\$(\s.*)?$} $line {} line
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $entries] == 0} {
-                refuse "$path line $number continues no line"
-            }
-            lassign [lindex $entries end] first - text
-            lset entries end [list $first $number "$text [string range $line 1 end]"]
-            continue
-        }
-        lappend entries [list $number $number $line]
-    }
+    set entries [checked {mismatch::joined_lines $text $skip $path}]
     lmap entry $entries {
         lassign $entry first last text
         list $first $last [words $text "$path line $first"]
