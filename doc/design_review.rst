@@ -249,6 +249,9 @@ Timed CI runs
    * - spiral model from the drawn path: the partial-inductance sum, R of the whole path, longer TopVia2 landings and the crossunders in C, with the leaves regenerated
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at ba72a0c, HOME an empty folder
      - 9 min 20 s (make, make test with 597 tests and four listed misses, and signoff run with eight fault entries, of which the faults group took 64 s). drc, lvs and pex passed on all seven spirals, and the faults group kept its 5 of 8 with the three 'tool:' rows open.
+   * - bias block second round: the stack sense, the catalogue's spirals in the bench DUT, attempts 4 to 7, the mismatch split and the design-current limit
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at ec27835, HOME an empty folder
+     - 15 min 8 s (make, make test with 719 tests and five listed misses, and signoff run with eight fault entries, of which the faults group took 73 s). Most of the growth is the study's fresh run, which now holds 11 grids, 180 mismatch samples and four splits.
 
 Second round: the bias and headroom change
 ------------------------------------------
