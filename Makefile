@@ -12,7 +12,7 @@ SPIRAL_GDS := $(foreach cell,$(SPIRALS),build/spirals/$(cell).gds)
 SPIRAL_PEX := $(foreach cell,$(SPIRALS),build/spirals/$(cell)_extracted.spice)
 DEVICE_TABLES := build/data/sg13_lv_nmos.tcl build/data/sg13_lv_pmos.tcl
 
-.PHONY: all arrays spirals tables leaves device-tables check test calibrate signoff drc lvs bias-study clean
+.PHONY: all arrays spirals tables leaves device-tables check test calibrate signoff drc lvs bias-study gain-study clean
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -73,6 +73,10 @@ drc lvs: all
 # Rewrites study/bias_block/results, its summary and data/bias_table.tcl.
 bias-study:
 	bash study/bias_block/run.sh
+
+# Rewrites study/gain/results and its summary; about an hour on eight cores.
+gain-study:
+	bash study/gain/run.sh
 
 clean:
 	rm -rf build

@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+# Reruns the gain study: bash study/gain/run.sh [STAGE...], with the stages
+# attempts, kit, currents, steps and summary, all of them by default. WORKERS
+# sets how many searches run at once, each on one ngspice thread.
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export PDK=ihp-sg13g2
+study_dir=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$study_dir/../.." && pwd)
+workers=${WORKERS:-$(nproc)}
+stages=${*:-attempts kit currents steps summary}
+cd "$root"
+mkdir -p build study/gain/results
+
+search() {
+    local name=$1 start=$2 seed=$3 count=$4
+    shift 4
+    echo "tclsh study/gain/search.tcl -design $start -out study/gain/results/$name.tcl -name $name -seed $seed -evaluations $count -batch 6 -workers 1 $*"
+}
+
+for stage in $stages; do
+    case $stage in
+        attempts)
+            # Three attempts, each from two fixed starts
+            {
+                search a1_note study/gain/starts/note_6ma.tcl 11 600
+                search a1_wide study/gain/starts/wide_m1.tcl 12 600
+                search a2_note study/gain/starts/note_6ma_pwell.tcl 21 600
+                search a2_wide study/gain/starts/wide_m1_pwell.tcl 22 600
+                search a3_note study/gain/starts/note_6ma_peaking.tcl 31 600
+                search a3_wide study/gain/starts/wide_m1_peaking.tcl 32 600
+            } > build/study_gain_attempts.txt
+            xargs -P "$workers" -I{} sh -c {} < build/study_gain_attempts.txt
+            ;;
+        kit)
+            # Each attempt's results again with kit rppd and cap_cmim
+            for name in a1_note a1_wide a2_note a2_wide a3_note a3_wide; do
+                echo "tclsh study/gain/rerun.tcl -result study/gain/results/$name.tcl -out study/gain/results/${name}_kit.tcl -style kit -name ${name}_kit -workers 1"
+            done > build/study_gain_kit.txt
+            xargs -P "$workers" -I{} sh -c {} < build/study_gain_kit.txt
+            ;;
+        currents)
+            # The best attempt's design searched again at each design current
+            {
+                for current in 5.5 6.0 6.5 7.0 7.5; do
+                    search "current_${current/./v}" study/gain/results/$BEST.tcl 41 300 -current "$current"
+                done
+            } > build/study_gain_currents.txt
+            xargs -P "$workers" -I{} sh -c {} < build/study_gain_currents.txt
+            ;;
+        steps)
+            tclsh study/gain/steps.tcl -result study/gain/results/$BEST.tcl -out study/gain/results/steps.txt -workers "$workers"
+            ;;
+        summary)
+            tclsh study/gain/summarize.tcl
+            ;;
+        *)
+            echo "run.sh: unknown stage $stage" >&2
+            exit 2
+            ;;
+    esac
+done

@@ -1,0 +1,22 @@
+# The 6.0 mA design of the gain feasibility probe, with each spiral the family's nearest in L
+current_ma 5.79
+m1_fingers 78
+m2_fingers 144
+m2_body vss
+rfb_return rfin
+rfb_ohm 192
+rd2_ohm 22
+rlg2_ohm 0
+cin_pf 3.6
+cfb_pf 3.9
+c2_pf 4.9
+co_pf 5
+cout_pf 2.3
+cdec_pf 20
+rdec_ohm 7
+lg1 t3_d50_w10
+ls1 t1_d80_w6
+ld1 t3_d110_w8
+lg2 t1_d70_w8
+ld2 t2_d140_w8
+lout t1_d150_w8

@@ -1,0 +1,22 @@
+# The wider-M1 start with M2 in its isolated p-well, body at its source, and a resistor across a larger LG2 for series peaking
+current_ma 5.79
+m1_fingers 110
+m2_fingers 90
+m2_body source
+rfb_return rfin
+rfb_ohm 250
+rd2_ohm 30
+rlg2_ohm 60
+cin_pf 2
+cfb_pf 2
+c2_pf 3
+co_pf 10
+cout_pf 1.5
+cdec_pf 20
+rdec_ohm 7
+lg1 t2_d80_w10
+ls1 t1_d60_w10
+ld1 t3_d120_w4
+lg2 t2_d70_w10
+ld2 t2_d120_w10
+lout t2_d70_w10
