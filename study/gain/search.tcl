@@ -4,32 +4,15 @@
 # A (1+batch) evolution strategy, or a pattern search, from the design, limited
 # by a count of evaluations.
 
-set study_dir [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $study_dir]]
-lappend auto_path [file join $root lib]
-package require textfile
-package require lnaspec
-package require biastable
-package require spiral
-source [file join $study_dir design.tcl]
-source [file join $study_dir objective.tcl]
-source [file join $study_dir evaluate.tcl]
-
-proc refuse {message} {
-    puts stderr "search: $message"
-    exit 2
-}
+set tool search
+source [file join [file dirname [file normalize [info script]]] study.tcl]
 
 # OPTIONS
 set defaults [dict create -design "" -out "" -name search -seed 1 -evaluations 200 -batch 8 \
     -workers 4 -vary all -current "" -headroom slow -method es -step 0.15]
 set options [textfile::options $argv $defaults refuse]
-foreach option {-design -out} {
-    if {[dict get $options $option] eq ""} {
-        refuse "missing option $option"
-    }
-}
-foreach {option least greatest} {-seed 1 2147483647 -evaluations 1 100000 -batch 1 64 -workers 1 64} {
+check_options $options {-design -out}
+foreach {option least greatest} {-seed 1 2147483647 -evaluations 1 100000 -batch 1 64} {
     set value [dict get $options $option]
     if {![regexp {^[1-9][0-9]*$} $value] || $value < $least || $value > $greatest} {
         refuse "$option '$value' is not a whole number from $least to $greatest"
@@ -43,9 +26,6 @@ if {![textfile::is_number $step] || $step < 0.01 || $step > 1} {
     refuse "-step '$step' is not a number from 0.01 to 1"
 }
 set name [dict get $options -name]
-if {![regexp {^[A-Za-z0-9_]+$} $name]} {
-    refuse "-name '$name' is not a plain word"
-}
 
 if {[catch {gain::setup $root} message]} {
     refuse $message

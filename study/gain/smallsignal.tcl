@@ -2,23 +2,10 @@
 # Prints S11, S21 and S22 at the band's edges and centre from ngspice and from a
 # small-signal equivalent built from the operating point, side by side.
 
-set study_dir [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $study_dir]]
-lappend auto_path [file join $root lib]
-package require textfile
-package require lnaspec
-package require biastable
+set tool smallsignal
+source [file join [file dirname [file normalize [info script]]] study.tcl]
 package require devicetable
 package require nodal
-package require spiral
-source [file join $study_dir design.tcl]
-source [file join $study_dir objective.tcl]
-source [file join $study_dir evaluate.tcl]
-
-proc refuse {message} {
-    puts stderr "smallsignal: $message"
-    exit 2
-}
 
 set options [textfile::options $argv [dict create -design "" -corner tt -devices table \
     -dir [file join $root build study gain smallsignal]] refuse]

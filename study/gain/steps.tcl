@@ -1,34 +1,11 @@
 # Run as: tclsh study/gain/steps.tcl -result FILE -out FILE [-name NAME] [-workers N]
 # Moves one corner factor at a time from the result's binding corner toward tt.
 
-set study_dir [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $study_dir]]
-lappend auto_path [file join $root lib]
-package require textfile
-package require lnaspec
-package require biastable
-package require spiral
-source [file join $study_dir design.tcl]
-source [file join $study_dir objective.tcl]
-source [file join $study_dir evaluate.tcl]
-
-proc refuse {message} {
-    puts stderr "steps: $message"
-    exit 2
-}
+set tool steps
+source [file join [file dirname [file normalize [info script]]] study.tcl]
 
 set options [textfile::options $argv [dict create -result "" -out "" -name steps -workers 4] refuse]
-foreach option {-result -out} {
-    if {[dict get $options $option] eq ""} {
-        refuse "missing option $option"
-    }
-}
-if {![regexp {^[1-9][0-9]?$} [dict get $options -workers]]} {
-    refuse "-workers '[dict get $options -workers]' is not a whole number from 1 to 99"
-}
-if {![regexp {^[A-Za-z0-9_]+$} [dict get $options -name]]} {
-    refuse "-name '[dict get $options -name]' is not a plain word"
-}
+check_options $options {-result -out}
 if {[catch {
     gain::setup $root
     set design [gain::read_any_design [dict get $options -result] $gain::family]

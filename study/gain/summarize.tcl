@@ -1,21 +1,8 @@
 # Run as: tclsh study/gain/summarize.tcl [-results DIR] [-out FILE]
 # Writes the tables of the gain study's note from its results (study/gain/summary.txt).
 
-set study_dir [file dirname [file normalize [info script]]]
-set root [file dirname [file dirname $study_dir]]
-lappend auto_path [file join $root lib]
-package require textfile
-package require lnaspec
-package require biastable
-package require spiral
-source [file join $study_dir design.tcl]
-source [file join $study_dir objective.tcl]
-source [file join $study_dir evaluate.tcl]
-
-proc refuse {message} {
-    puts stderr "summarize: $message"
-    exit 2
-}
+set tool summarize
+source [file join [file dirname [file normalize [info script]]] study.tcl]
 
 set options [textfile::options $argv [dict create -results [file join $study_dir results] \
     -out [file join $study_dir summary.txt]] refuse]
