@@ -345,3 +345,73 @@ test gain_study-smallsignal-table "the equivalent with the device table's values
     lassign [gain_study_smallsignal table] status differences
     list $status [expr {abs([dict get $differences s21_6.85]) <= 1.0}]
 } -result {0 1}
+
+# KIT DEVICES
+# A resistor is the fewest rppd segments within 5% of its value, and a
+# capacitor equal cap_cmim plates of at most 50 um whose area and edge give it.
+test gain_study-segments "resistors become the fewest segments within 5%" -body {
+    lmap ohms {242.5 25.17 556.1 556.0 614 614.7 5256} {gain::segment_counts $ohms}
+} -result {{2 5} {1 23} {1 1} {10 11} {1 1} {11 10} {9 1}}
+
+test gain_study-plates "capacitors become equal plates whose area and edge give the value" -body {
+    set saved $gain::netlist_style
+    set gain::netlist_style kit
+    set lines [split [gain::capacitor cdec dec VSS 20] \n]
+    set gain::netlist_style $saved
+    regexp {w=([0-9.]+)u} [lindex $lines 0] -> side
+    list [llength $lines] [expr {abs(6 * (1.5e-15 * $side ** 2 + 40e-18 * 4 * $side) - 20e-12) < 0.01e-12}]
+} -result {6 1}
+
+test gain_study-kit-netlist "the kit netlist holds no ideal resistor or capacitor but the servo's" -body {
+    set design [gain::read_design $gain_study_start $gain::family]
+    set saved $gain::netlist_style
+    set gain::netlist_style kit
+    set text [gain::netlist $design $gain::family [dict get $gain::paths spiral_lib]]
+    set gain::netlist_style $saved
+    set ideal {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^[rc]\S*} $line name] && $name ne "cservo"} {
+            lappend ideal $name
+        }
+    }
+    set segments 18
+    foreach key {rfb_ohm rd2_ohm rdec_ohm} {
+        lassign [gain::segment_counts [dict get $design $key]] series parallel
+        incr segments [expr {$series * $parallel}]
+    }
+    set plates 0
+    foreach key {cin_pf cfb_pf c2_pf co_pf cout_pf cdec_pf} {
+        incr plates [expr {int(ceil([dict get $design $key] / 3.7580))}]
+    }
+    list $ideal [expr {[regexp -all -line {^x\S+ .* rppd w=1u l=2u b=0$} $text] == $segments}] \
+        [expr {[regexp -all -line {^x\S+ .* cap_cmim } $text] == $plates}]
+} -result {{} 1 1}
+
+# The loaded netlist models the kit's segments by their substrate capacitance.
+# Its figures at tt must follow the kit netlist's on the same design.
+test gain_study-loaded-kit "the loaded netlist follows the kit netlist at tt" -body {
+    set design [gain::read_design $gain_study_start $gain::family]
+    set figures {}
+    foreach style {loaded kit} {
+        set saved $gain::netlist_style
+        set gain::netlist_style $style
+        set dut [file join $gain_study_scratch style_$style lna.spice]
+        file mkdir [file dirname $dut]
+        set channel [open $dut w]
+        puts -nonewline $channel [gain::netlist $design $gain::family [dict get $gain::paths spiral_lib]]
+        close $channel
+        set gain::netlist_style $saved
+        lassign [rf::run gain_$style [file join $gain_study_dir rf.sp] $dut -corner tt \
+            -param lfeed_a=0 -param lfeed_b=1e-09 -param istack=0.00579] status found
+        lappend figures $found
+    }
+    lassign $figures loaded kit
+    set gain_study_misses {}
+    foreach {figure bound} {s21_min_db_a 0.15 s11_max_db_a 0.3 s22_max_db_a 0.3 nf_max_db_a 0.1} {
+        if {![dict exists $loaded $figure] || ![dict exists $kit $figure]
+                || abs([dict get $loaded $figure] - [dict get $kit $figure]) > $bound} {
+            lappend gain_study_misses $figure
+        }
+    }
+    set gain_study_misses
+} -result {}

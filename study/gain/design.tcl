@@ -34,9 +34,16 @@ namespace eval gain {
     variable finger_um 2
 
     # Kit devices of the rerun: an rppd segment (w = 1 um, l = 2 um, 583.9 ohm
-    # at res_typ and 27 C) and cap_cmim plates of at most 50 um a side
+    # at res_typ and 27 C) and cap_cmim plates of at most 50 um a side. The
+    # kit's rppd subcircuit puts cax times 0.5 (l + lhead) w and cpx times
+    # (l + lhead + w) on each end of a segment, 0.225 fF.
     variable segment_ohm 583.9
+    variable segment_end_ff [expr {90e-3 * 0.5 * (2 + 0.86) * 1 + 25e-3 * (2 + 0.86 + 1)}]
     variable plate_um 50
+
+    # ideal: resistors and capacitors with the kit's corner factors alone.
+    # loaded: the same, with the substrate capacitance of each resistor's
+    # segments at its two ends. kit: rppd segments and cap_cmim plates.
     variable netlist_style ideal
 }
 
@@ -183,10 +190,24 @@ proc gain::spiral_line {name plus minus entry} {
 
 proc gain::resistor {name plus minus ohms} {
     variable netlist_style
+    variable segment_end_ff
     if {$netlist_style eq "kit"} {
         return [segments $name $plus $minus $ohms]
     }
-    format "%s %s %s {%g*rsh_rppd/260} tc1=170e-6 tc2=0.4e-6" $name $plus $minus $ohms
+    set line [format "%s %s %s {%g*rsh_rppd/260} tc1=170e-6 tc2=0.4e-6" $name $plus $minus $ohms]
+    if {$netlist_style eq "loaded"} {
+        lassign [segment_counts $ohms] series parallel
+        set load [format %.4g [expr {$segment_end_ff * $series * $parallel}]]
+        # None goes on the supply, beside the decoupling array, or on vg1, the
+        # ideal servo's node held by 1 F. Beside those a few fF only leave
+        # the AC matrix badly scaled.
+        foreach node [list $plus $minus] side {a b} {
+            if {$node ni {VSS VDD top vg1}} {
+                append line "\nc${name}_$side $node VSS ${load}f"
+            }
+        }
+    }
+    return $line
 }
 
 proc gain::capacitor {name plus minus pf} {
@@ -198,16 +219,16 @@ proc gain::capacitor {name plus minus pf} {
 }
 
 # RESISTOR AS RPPD SEGMENTS
-# Strings of equal length in parallel: the fewest segments within 2% of the
-# value, or the least error where none is. Each instance is written out,
-# never as m=.
+# Strings of equal length in parallel: the fewest segments within 5% of the
+# value, or the least error where none is, because every segment adds its
+# substrate capacitance. Each instance is written out, never as m=.
 proc gain::segment_counts {ohms} {
     variable segment_ohm
     set best {}
     for {set series 1} {$series <= 40} {incr series} {
         for {set parallel 1} {$parallel <= 400} {incr parallel} {
             set error [expr {abs($segment_ohm * $series / $parallel - $ohms) / $ohms}]
-            set rank [list [expr {$error > 0.02}] [expr {$error > 0.02 ? $error : $series * $parallel}]]
+            set rank [list [expr {$error > 0.05}] [expr {$error > 0.05 ? $error : $series * $parallel}]]
             if {$best eq "" || [lindex $rank 0] < [lindex $best 0]
                     || ([lindex $rank 0] == [lindex $best 0] && [lindex $rank 1] < [lindex $best 1])} {
                 set best [concat $rank $series $parallel]

@@ -6,6 +6,11 @@ xdut RFIN RFOUT VDD VSS lna
 rin RFIN 0 50
 rout RFOUT 0 50
 
+* The kit's rppd chains can leave the first Newton step singular. 1e15 ohm
+* from every node to ground lets the operating point converge without it, as
+* in benches/op.sp.
+.option rshunt=1e15
+
 .control
 op
 let istack_ma = @n.xdut.xm1.nsg13_lv_nmos[ids] * 1000

@@ -1,4 +1,4 @@
-# Run as: tclsh study/gain/rerun.tcl -result FILE -out FILE [-style ideal|kit] [-name NAME] [-workers N]
+# Run as: tclsh study/gain/rerun.tcl -result FILE -out FILE [-style ideal|loaded|kit] [-name NAME] [-workers N]
 # Runs a result's design again at every corner, feed and headroom point.
 
 set tool rerun
@@ -6,8 +6,8 @@ source [file join [file dirname [file normalize [info script]]] study.tcl]
 
 set options [textfile::options $argv [dict create -result "" -out "" -style kit -name rerun -workers 4] refuse]
 check_options $options {-result -out}
-if {[dict get $options -style] ni {ideal kit}} {
-    refuse "-style '[dict get $options -style]' is not ideal or kit"
+if {[dict get $options -style] ni {ideal loaded kit}} {
+    refuse "-style '[dict get $options -style]' is not ideal, loaded or kit"
 }
 if {[catch {
     gain::setup $root

@@ -8,6 +8,11 @@ xb RFIN_B RFOUT_B VDD_B VSS lna
 xna NIN_A NOUT_A NVDD_A VSS lna
 xnb NIN_B NOUT_B NVDD_B VSS lna
 vground VSS 0 0
+
+* The kit's rppd chains can leave the first Newton step singular. 1e15 ohm
+* from every node to ground lets the operating point converge without it, as
+* in benches/op.sp.
+.option rshunt=1e15
 .param lfeed_a=0 lfeed_b=1e-9
 
 * FEEDS

@@ -1,6 +1,6 @@
 # Run as: tclsh study/gain/search.tcl -design FILE -out FILE [-name NAME] [-seed N]
 #     [-evaluations N] [-batch N] [-workers N] [-vary KEYS] [-current MA] [-headroom slow|all]
-#     [-method es|pattern] [-step S]
+#     [-method es|pattern] [-step S] [-style ideal|loaded|kit]
 # A (1+batch) evolution strategy, or a pattern search, from the design, limited
 # by a count of evaluations.
 
@@ -9,7 +9,7 @@ source [file join [file dirname [file normalize [info script]]] study.tcl]
 
 # OPTIONS
 set defaults [dict create -design "" -out "" -name search -seed 1 -evaluations 200 -batch 8 \
-    -workers 4 -vary all -current "" -headroom slow -method es -step 0.15]
+    -workers 4 -vary all -current "" -headroom slow -method es -step 0.15 -style ideal]
 set options [textfile::options $argv $defaults refuse]
 check_options $options {-design -out}
 foreach {option least greatest} {-seed 1 2147483647 -evaluations 1 100000 -batch 1 64} {
@@ -18,6 +18,10 @@ foreach {option least greatest} {-seed 1 2147483647 -evaluations 1 100000 -batch
         refuse "$option '$value' is not a whole number from $least to $greatest"
     }
 }
+if {[dict get $options -style] ni {ideal loaded kit}} {
+    refuse "-style '[dict get $options -style]' is not ideal, loaded or kit"
+}
+set gain::netlist_style [dict get $options -style]
 if {[dict get $options -method] ni {es pattern}} {
     refuse "-method '[dict get $options -method]' is not es or pattern"
 }
@@ -124,6 +128,6 @@ if {![dict get $best_result ran]} {
     refuse "the best design does not run at every point: [dict get $best_result reason]"
 }
 gain::write_result $out_path $best $best_result [list \
-    method $method seed [dict get $options -seed] evaluations $evaluations batch $batch \
+    method $method style [dict get $options -style] seed [dict get $options -seed] evaluations $evaluations batch $batch \
     start [file tail [dict get $options -design]] vary $vary trace $trace]
 puts "search: wrote $out_path"

@@ -13,6 +13,12 @@ if {[catch {
 } message]} {
     refuse $message
 }
+if {[dict exists $text search style]} {
+    if {[dict get $text search style] ni {ideal loaded kit}} {
+        refuse "[dict get $options -result] names an unknown netlist style"
+    }
+    set gain::netlist_style [dict get $text search style]
+}
 if {![dict exists $text s21_worst_case] || ![regexp {^([a-z_0-9]+)/(\S+)nH$} [dict get $text s21_worst_case] -> binding feed]} {
     refuse "[dict get $options -result] names no binding case"
 }

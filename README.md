@@ -138,8 +138,11 @@ lib/devicetable.tcl reads a table strictly and interpolates linearly in VGS and 
 
 study/bias_block runs the bias block at the four locked corners and every crossing, and writes data/bias_table.tcl, the stack current per corner and crossing, the worst mismatch samples and the highest design current that the sizer will read. Its README gives the design, the seven recorded attempts of two rounds, the mismatch split and the figures. study/headroom and study/bias_spread hold the earlier probes.
 
+study/gain searches the element values of the LNA at transistor level for the highest lowest S21 over the four locked corners and both feeds, with every other binding row and M1's headroom held, at the design current that the bias table allows and at five others. Its README gives the best design, the three attempts, the binding corner's one-factor steps, the current table, the rerun with kit rppd and cap_cmim, and a small-signal equivalent of the network checked against ngspice.
+
 ```
 make bias-study    # study/bias_block/run.sh, about 4 min with eight workers; WORKERS=N sets the count
+make gain-study    # study/gain/run.sh, about 75 min with six workers
 ```
 
 `tclsh scripts/mismatch_split.tcl` predicts the mismatch sigma of a DC current by device group. It steps a source in series with every MOS gate and rppd chain of the DUT, and combines each sensitivity with the device's sigma from the kit's mismatch libraries (lib/mismatch.tcl). Its usage line lists the options, and study/bias_block/groups.txt is an example of its groups file.
@@ -150,6 +153,7 @@ A test named in tests/misses.txt fails for the reason written beside it. Its fai
 
 - bias-plan-spread: s of the bias block is 1.648 against the plan's 1.25.
 - bias-plan-mismatch_tt, _ff_hot, _ff_cold and _crossing: the stack current's sigma over mean is 3.66%, 4.10%, 3.98% and 3.42% against the plan's 1.5%.
+- gain_study-smallsignal-table: a small-signal equivalent built from the device tables reads S21 3 dB to 4 dB high at 6.85 GHz, because the tables describe 20 fingers as one device (ng=20) and the LNA's netlist uses m=N fingers of ng=1, which PSP gives more gate and drain capacitance.
 
 ## Layout
 
