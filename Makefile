@@ -74,7 +74,7 @@ drc lvs: all
 bias-study:
 	bash study/bias_block/run.sh
 
-# Rewrites study/gain/results and its summary; about an hour on eight cores.
+# Rewrites study/gain/results and its summary; about 80 min with six workers.
 gain-study:
 	bash study/gain/run.sh
 

@@ -415,3 +415,32 @@ test gain_study-loaded-kit "the loaded netlist follows the kit netlist at tt" -b
     }
     set gain_study_misses
 } -result {}
+
+# SUMMARY
+test gain_study-summary "the committed summary equals a fresh one from the committed results" -body {
+    set out [file join $gain_study_scratch summary.txt]
+    lassign [run_status tclsh [file join $gain_study_dir summarize.tcl] -out $out] status output
+    set texts {}
+    foreach path [list [file join $gain_study_dir summary.txt] $out] {
+        set channel [open $path r]
+        lappend texts [read $channel]
+        close $channel
+    }
+    list $status [expr {[lindex $texts 0] eq [lindex $texts 1]}]
+} -result {0 1}
+
+test gain_study-summary-refusals "a missing result or one with an unknown key is refused" -body {
+    set results [file join $gain_study_scratch results]
+    file delete -force $results
+    file copy [file join $gain_study_dir results] $results
+    file delete [file join $results a3_wide_kit.tcl]
+    lassign [run_status tclsh [file join $gain_study_dir summarize.tcl] -results $results \
+        -out [file join $gain_study_scratch refused.txt]] missing output_missing
+    file copy [file join $gain_study_dir results a3_wide_kit.tcl] [file join $results a3_wide_kit.tcl]
+    write_variant [file join $gain_study_dir results a1_note.tcl] [file join $results a1_note.tcl] \
+        [list "\nmisses \{" "\nnotes \{\}\nmisses \{"]
+    lassign [run_status tclsh [file join $gain_study_dir summarize.tcl] -results $results \
+        -out [file join $gain_study_scratch refused.txt]] unknown output_unknown
+    list $missing [string match "*no result at*a3_wide_kit.tcl*" $output_missing] \
+        $unknown [string match "*unknown key notes*" $output_unknown] [file exists [file join $gain_study_scratch refused.txt]]
+} -result {2 1 2 1 0}

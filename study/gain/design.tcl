@@ -178,7 +178,7 @@ proc gain::read_any_design {path family} {
 }
 
 # NETLIST
-# The LNA of the architecture with ideal resistors and capacitors that take
+# The two-stage LNA with ideal resistors and capacitors that take
 # the kit's corner factors, spirals in the project's model and an ideal
 # servo that sets the stack current at DC only.
 proc gain::spiral_line {name plus minus entry} {

@@ -1,4 +1,4 @@
-# The 6.0 mA design of the gain feasibility probe, with each spiral the family's nearest in L
+# A 6.0 mA design of an earlier probe at ss_hot, with each spiral the family's nearest in L
 current_ma 5.79
 m1_fingers 78
 m2_fingers 144

@@ -142,7 +142,7 @@ study/gain searches the element values of the LNA at transistor level for the hi
 
 ```
 make bias-study    # study/bias_block/run.sh, about 4 min with eight workers; WORKERS=N sets the count
-make gain-study    # study/gain/run.sh, about 75 min with six workers
+make gain-study    # study/gain/run.sh, about 80 min with six workers
 ```
 
 `tclsh scripts/mismatch_split.tcl` predicts the mismatch sigma of a DC current by device group. It steps a source in series with every MOS gate and rppd chain of the DUT, and combines each sensitivity with the device's sigma from the kit's mismatch libraries (lib/mismatch.tcl). Its usage line lists the options, and study/bias_block/groups.txt is an example of its groups file.
