@@ -52,6 +52,8 @@ The limits are read from spec/uwb_lna.tcl. The score of a candidate is its lowes
 | currents | the pattern search from the best loaded result at 5.5, 6.0, 6.5, 7.0 and 7.5 mA, loaded netlist | 300 each |
 | steps | the best design at its binding corner with one corner factor moved at a time | 17 runs |
 
+The stages ran one after another while the scripts grew. The attempts ran before search.tcl wrote the method and netlist style into a result, and the attempts and refine stages before rf.sp and headroom.sp carried `.option rshunt=1e15`, which the kit netlists need. A rerun of the refined best design with the option (rerun.tcl, ideal style) printed every figure of its result unchanged.
+
 The two starts are a 6.0 mA design of an earlier probe at ss_hot with each spiral the family's nearest in L (note_6ma) and a start with a wider M1, a narrower M2 and a 2.6 nH LD1 (wide_m1). The search varies the finger counts of M1 and M2, the six spirals, RFB, RD2, CIN, CFB, C2, CO, COUT, CDEC and RDEC, and RLG2 where the attempt has it. The topology (the body of M2, the return of RFB, RLG2) and the design current are fixed within a search.
 
 ## Best design
