@@ -153,11 +153,7 @@ test gain_study-band-capacitor "rf.sp takes the lowest S21 of a series capacitor
 # those of the signed-off benches, each run alone on the same LNA.
 test gain_study-benches "rf.sp gives the figures of benches/sp.sp and benches/noise.sp" -body {
     set design [gain::read_design $gain_study_start $gain::family]
-    set dut [file join $gain_study_scratch benches lna.spice]
-    file mkdir [file dirname $dut]
-    set channel [open $dut w]
-    puts -nonewline $channel [gain::netlist $design $gain::family [dict get $gain::paths spiral_lib]]
-    close $channel
+    set dut [gain::write_netlist $design [file join $gain_study_scratch benches]]
     set istack istack=[expr {[biastable::stack_ma $gain::table ss_wcs_85_1v14 [dict get $design current_ma]] * 1e-3}]
     lassign [rf::run gain_side [file join $gain_study_dir rf.sp] $dut -corner ss_hot \
         -param lfeed_a=0 -param lfeed_b=1e-09 -param $istack] status side
@@ -395,11 +391,7 @@ test gain_study-loaded-kit "the loaded netlist follows the kit netlist at tt" -b
     foreach style {loaded kit} {
         set saved $gain::netlist_style
         set gain::netlist_style $style
-        set dut [file join $gain_study_scratch style_$style lna.spice]
-        file mkdir [file dirname $dut]
-        set channel [open $dut w]
-        puts -nonewline $channel [gain::netlist $design $gain::family [dict get $gain::paths spiral_lib]]
-        close $channel
+        set dut [gain::write_netlist $design [file join $gain_study_scratch style_$style]]
         set gain::netlist_style $saved
         lassign [rf::run gain_$style [file join $gain_study_dir rf.sp] $dut -corner tt \
             -param lfeed_a=0 -param lfeed_b=1e-09 -param istack=0.00579] status found

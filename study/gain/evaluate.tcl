@@ -228,6 +228,18 @@ proc gain::job_output {channel index slot} {
 }
 
 # EVALUATION
+# The design's netlist in the current style, written to a folder of its own
+proc gain::write_netlist {design folder} {
+    variable family
+    variable paths
+    file mkdir $folder
+    set path [file join $folder lna.spice]
+    set channel [open $path w]
+    puts -nonewline $channel [netlist $design $family [dict get $paths spiral_lib]]
+    close $channel
+    return $path
+}
+
 proc gain::bench_command {deck dut corner istack {parameters {}}} {
     variable paths
     set command [list tclsh [dict get $paths bench] -deck $deck -dut $dut -dir @slot@]
@@ -297,12 +309,7 @@ proc gain::evaluate {designs run_dir workers} {
     set new_points {}
     set index 0
     foreach design $designs {
-        set folder [file join $run_dir candidate$index]
-        file mkdir $folder
-        set dut [file join $folder lna.spice]
-        set channel [open $dut w]
-        puts -nonewline $channel [netlist $design $family [dict get $paths spiral_lib]]
-        close $channel
+        set dut [write_netlist $design [file join $run_dir candidate$index]]
         foreach {name corner} $corners {
             set istack [biastable::stack_ma $table [dict get $corner point] [dict get $design current_ma]]
             lappend jobs [bench_command [dict get $paths rf] $dut $corner $istack [feed_parameters]]

@@ -35,10 +35,7 @@ set frequencies [list $low_ghz [expr {($low_ghz + $high_ghz) / 2.0}] $high_ghz]
 set run_dir [file normalize [dict get $options -dir]]
 file delete -force $run_dir
 file mkdir $run_dir
-set dut [file join $run_dir lna.spice]
-set channel [open $dut w]
-puts -nonewline $channel [gain::netlist $design $gain::family [dict get $gain::paths spiral_lib]]
-close $channel
+set dut [gain::write_netlist $design $run_dir]
 set lines [list "Operating point and S-parameters of the gain study's LNA at three frequencies" \
     "xdut RFIN RFOUT VDD VSS lna" ".include benches/feed.inc" \
     "vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50" "vport2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50" ".control" "op"]

@@ -53,10 +53,7 @@ foreach factor $factors {
 set run_dir [file join $root build study gain [dict get $options -name]]
 file delete -force $run_dir
 file mkdir $run_dir
-set dut [file join $run_dir lna.spice]
-set channel [open $dut w]
-puts -nonewline $channel [gain::netlist $design $gain::family [dict get $gain::paths spiral_lib]]
-close $channel
+set dut [gain::write_netlist $design $run_dir]
 set jobs {}
 foreach {label point} $points {
     lappend jobs [gain::bench_command [dict get $gain::paths rf] $dut $point [dict get $point current] [gain::feed_parameters]]
