@@ -238,6 +238,26 @@ cin_pf 2}} {cin_pf is given twice}
     } -result {2 1 0}
 }
 
+foreach {name arguments message} {
+    vary_absent {-vary rlg2_ohm} {-vary names rlg2_ohm, which the search cannot vary in this design}
+    method {-method anneal} {-method 'anneal' is not es or pattern}
+    style {-style spectre} {-style 'spectre' is not ideal, loaded or kit}
+    step_zero {-step 0} {-step '0' is not a number from 0.01 to 1}
+    workers_zero {-workers 0} {-workers '0' is not a whole number from 1 to 99}
+    evaluations_fraction {-evaluations 2.5} {-evaluations '2.5' is not a whole number from 1 to 100000}
+    name_path {-name ../outside} {-name '../outside' is not a plain word}
+    current_high {-current 25} {current_ma '25' is not a number from 1 to 20}
+} {
+    test gain_study-option-$name "search.tcl refuses $name" -body {
+        set out [file join $gain_study_scratch options $name.out]
+        file mkdir [file dirname $out]
+        set named [expr {"-name" in $arguments ? {} : {-name test_option}}]
+        lassign [run_status tclsh [file join $gain_study_dir search.tcl] -design $gain_study_start -out $out \
+            {*}$named {*}$arguments] status output
+        list $status [string match "*$message*" $output] [file exists $out]
+    } -result {2 1 0}
+}
+
 test gain_study-design-cut "a design cut short is refused" -body {
     set channel [open $gain_study_start r]
     set text [read $channel]

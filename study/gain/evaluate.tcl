@@ -43,8 +43,9 @@ proc gain::setup {root} {
         set point [point_of $table $corner]
         lappend corners $name [dict merge $corner [dict create point $point]]
     }
-    # rf.sp runs the two feeds side by side as its copies a and b.
     choose_headroom all
+
+    # rf.sp runs the two feeds side by side as its copies a and b.
     set feeds [dict get $spec lfeed_nh]
     if {[llength $feeds] != 2} {
         refuse "rf.sp runs two feeds, and the specification gives [llength $feeds]"
@@ -77,7 +78,7 @@ proc gain::free_keys {design vary} {
     }
     set keys {}
     foreach {key kind least greatest} $design_keys {
-        if {$kind in {word} || $key eq "current_ma"} {
+        if {$kind eq "word" || $key eq "current_ma"} {
             continue
         }
         if {$key eq "rlg2_ohm" && [dict get $design rlg2_ohm] == 0} {

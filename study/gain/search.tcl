@@ -47,7 +47,9 @@ if {$current ne ""} {
 if {[catch {gain::choose_headroom [dict get $options -headroom]} message]} {
     refuse $message
 }
-set vary [gain::free_keys $start [dict get $options -vary]]
+if {[catch {gain::free_keys $start [dict get $options -vary]} vary]} {
+    refuse $vary
+}
 if {[llength $vary] == 0 && [dict get $options -vary] ne "none"} {
     refuse "-vary '[dict get $options -vary]' names no key that the search may vary"
 }
