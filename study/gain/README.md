@@ -41,7 +41,7 @@ The limits are read from spec/uwb_lna.tcl. The score of a candidate is its lowes
 
 ## What was run
 
-`study/gain/run.sh` (make gain-study) ran on 2026-12-24 and 2026-12-25 in six stages, each search on one ngspice thread in its own run folder, with fixed seeds and a limit by count of evaluations. One evaluation is four runs of rf.sp and a headroom run at each point not run before for the same stack.
+`study/gain/run.sh` (make gain-study) ran on 2026-12-24 and 2026-12-25 in six stages before its summary, each search on one ngspice thread in its own run folder, with fixed seeds and a limit by count of evaluations. One evaluation is four runs of rf.sp and a headroom run at each point not run before for the same stack.
 
 | stage | what | evaluations |
 | --- | --- | --- |
@@ -50,7 +50,7 @@ The limits are read from spec/uwb_lna.tcl. The score of a candidate is its lowes
 | loaded | the pattern search again from each refined result with the loaded netlist, step 0.05 | 200 each |
 | kit | each loaded result rerun once with kit rppd and cap_cmim | 1 each |
 | currents | the pattern search from the best loaded result at 5.5, 6.0, 6.5, 7.0 and 7.5 mA, loaded netlist | 300 each |
-| steps | the best design at its binding corner with one corner factor moved at a time | 17 runs |
+| steps | the best design at its binding corner with one corner factor moved at a time | 14 runs of rf.sp |
 
 The stages ran one after another while the scripts grew. The attempts ran before search.tcl wrote the method and netlist style into a result, and the attempts and refine stages before rf.sp and headroom.sp carried `.option rshunt=1e15`, which the kit netlists need. A rerun of the refined best design with the option (rerun.tcl, ideal style) printed every figure of its result unchanged.
 
@@ -152,7 +152,7 @@ Each loaded result was run again with every resistor as rppd segments and every 
 | 3, note_6ma | 9.72 | 9.68 | none |
 | 3, wide_m1 | 10.37 | 10.35 | NF 5.02 dB at ss_hot |
 
-The loaded netlist came out of a first kit rerun of the refined ideal results, in which each resistor was the fewest segments within 2% of its value. RFB became 60 segments, and their substrate capacitance moved S11 of the best ideal design from -10.28 dB to -9.83 dB at tt and cost 0.13 dB of S21 and 0.06 of K. In probes outside the scripts, two 13.5 fF capacitors at the ends of the ideal RFB gave -9.90 dB, and cap_cmim plates in place of the ideal capacitors moved S11 and S21 by 0.02 dB. Resistors are now the fewest segments within 5%, the loaded netlist carries that capacitance, and the third phase searched with it.
+The loaded netlist came out of a first kit rerun of the refined ideal results, in which each resistor was the fewest segments within 2% of its value. RFB became 60 segments. On the best ideal design (results/a2_note_pattern.tcl) S11 at tt moved from -10.28 dB to -9.85 dB and missed at every corner, K at ff_cold fell to 0.995, and the lowest S21 fell by 0.14 dB to 10.15 dB. In probes outside the scripts, rppd segments with ideal capacitors gave -9.83 dB at tt, the ideal netlist with two 13.5 fF capacitors at the ends of RFB gave -9.90 dB, and cap_cmim plates with ideal resistors moved S11 and S21 by 0.02 dB, so the cause is the segments' substrate capacitance on RFB. Resistors are now the fewest segments within 5%, the loaded netlist carries that capacitance, and the third phase searched with it.
 
 ## Small-signal equivalent
 
