@@ -252,6 +252,9 @@ Timed CI runs
    * - bias block second round: the stack sense, the catalogue's spirals in the bench DUT, attempts 4 to 7, the mismatch split and the design-current limit
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone of main at ec27835, HOME an empty folder
      - 15 min 8 s (make, make test with 719 tests and five listed misses, and signoff run with eight fault entries, of which the faults group took 73 s). Most of the growth is the study's fresh run, which now holds 11 grids, 180 mismatch samples and four splits.
+   * - gain study: its scripts and tests, lib/biastable.tcl and lib/nodal.tcl, and the committed results
+     - ``taskset -c 6,7 bash .ci/run`` on a clean clone of main at 71b2100, HOME an empty folder
+     - 18 min 6 s from make to the end of signoff (make, make test with 829 tests and six listed misses, and signoff run with eight fault entries, of which the faults group took 81 s). tests/gain_study.test adds about a minute of ngspice runs, the short searches among them. The study itself runs outside CI.
 
 Second round: the bias and headroom change
 ------------------------------------------
