@@ -75,7 +75,7 @@ First review
      - blocker
      - A constant-gm reference with a start-up branch holds the stack near 6 mA at ss_hot within a spread of about 1.25 to 1, and widths are chosen at ss_hot.
      - spec:s21_min at ss_hot after extraction, and the start-up bench
-     - open. The bias block of study/bias_block holds the stack between 5.50 mA and 5.73 mA at the four locked corners, but its spread over the crossings is 1.648 against 1.25 (DR15 below), and spec:s21_min needs the LNA. The gain study (Gain study, below) is the covering run at transistor level: at the 5.79 mA that the crossing's power allows, its best design holds 10.48 dB over the four corners and both feeds, lowest at ss_hot with 5.66 mA, with every other row held. The small-signal search of this case gave 11.0 dB at 5 mA and 13.0 dB at 6 mA held at ss_hot alone, about 2 dB above the transistor-level figure at the same current, with no feed, no headroom check and no other corner.
+     - open. The bias block of study/bias_block holds the stack between 5.50 mA and 5.73 mA at the four locked corners, but its spread over the crossings is 1.648 against 1.25 (DR15 below), and spec:s21_min needs the LNA. The gain study (Gain study, below) is the covering run at transistor level: at the 5.79 mA that the crossing's power allows, its best design holds 10.58 dB over the four corners and both feeds, lowest at ss_hot with 5.66 mA, with every other row held, and 10.37 dB with kit rppd and cap_cmim. The small-signal search of this case gave 11.0 dB at 5 mA and 13.0 dB at 6 mA held at ss_hot alone, about 2 dB above the transistor-level figure at the same current, with no feed, no headroom check and no other corner.
    * - DR11
      - Below the zero-temperature point, current rises with temperature, so ff at 85 C and 1.26 V gave 9.55 mW with the mirror.
      - major
@@ -328,7 +328,7 @@ DR19 to DR25 came from the review of the plan's bias budget. DR20 to DR25 concer
      - serious
      - A headroom limit from the table at every case.
      - summarize.tcl limit, with cases just at and just past 100 mV
-     - fixed for the bench DUT's leaves. With the catalogue's spirals (LD1 2.53 ohm, LS1 0.68 ohm at typ) the least VDS1 margin is 149.66 mV at the design current and 132.90 mV at 6.142 mA, so the headroom does not bind below the Pdc limit. Other leaves need the table run again. The gain study checks the headroom of each design it finds at all 19 points: its searched designs spend the margin on LD1's resistance, so the headroom binds there (Gain study, below).
+     - fixed for the bench DUT's leaves. With the catalogue's spirals (LD1 2.53 ohm, LS1 0.68 ohm at typ) the least VDS1 margin is 149.66 mV at the design current and 132.90 mV at 6.142 mA, so the headroom does not bind below the Pdc limit. Other leaves need the table run again. The gain study checks the headroom of each design it finds at all 19 points. It binds the designs with M2's body at VSS (100.9 mV and 102.6 mV), the best design keeps 111.3 mV at 5.79 mA with M2 in its isolated p-well, and the searches at 6.5 mA and above ended below 100 mV (Gain study, below).
    * - DR23
      - The replica's rppd copies of LD1 and LS1 did not follow the spirals' TopMetal2 corner, which moved the table by 5% to 7%.
      - serious
@@ -390,25 +390,25 @@ DR18, DR19 and DR34 came from probes of the LNA at transistor level, and GS1 fro
      - serious
      - A gain study at transistor level with every row held at all four corners and both feeds, three recorded attempts, and a small-signal cross-check, before the sizer is written.
      - study/gain with tests/gain_study.test (objective over band and corners in both orders, each row just past its limit, garbled and missing output, the rerun from a seed, rf.sp against the signed-off benches, the small-signal equivalent)
-     - closed for the study. At 5.79 mA the best design holds 10.48 dB (M2 in an isolated p-well, LD1 a 3 um 4-turn spiral of 3.66 nH and 8.1 ohm that the mended spiral model lets pass the 13.8 GHz rule), 10.48 dB again with kit rppd and cap_cmim. Attempt 1 (M2's body at VSS) reaches 9.43 dB and attempt 3 (an rppd across LG2) 10.37 dB. The design sits on S11, S22 and K at ff_cold and on the headroom, and spec:s21_min waits for the LNA after extraction.
+     - closed for the study. At 5.79 mA the best design holds 10.58 dB (attempt 3: M2 in an isolated p-well, an rppd across LG2, LD1 a 3 um 5-turn spiral of 3.71 nH and 8.3 ohm that the mended spiral model lets pass the 13.8 GHz rule), and 10.37 dB with kit rppd and cap_cmim. Attempt 1 (M2's body at VSS) reaches 9.43 dB, bound by the headroom, and attempt 2 (the p-well alone) 10.40 dB. The design sits on S11 and S22 at ff_cold and S11 at ff_hot, and spec:s21_min waits for the LNA after extraction.
    * - DR19
      - The gain searches took ss_hot as the worst gain case, and the designs of other searches that met every other row were 0.4 dB to 1.0 dB lower at ff_hot.
      - serious
      - The objective is the lowest S21 over all four corners and both feeds.
      - study/gain's objective and its one-factor steps
-     - closed for the study. Every design of the study is lowest at ss_hot through 1 nH, the best 0.72 dB below ff_hot. Moving ss_hot's factors to tt one at a time gives -0.08 dB for the MOS corner, +0.34 dB for the rppd and TopMetal2 corner, -0.03 dB for cap_cmim, +0.91 dB for 85 C to 27 C, +0.08 dB for 1.14 V to 1.20 V and +0.13 dB for the bias table's 2.3% less current. The spirals' loss at wcs outweighs the rppd corner of RFB and RD2 in this design.
+     - closed for the study. Every final design of the study is lowest at ss_hot through 1 nH, and on the best design ff_hot through 1 nH lies 0.03 dB above it, and binds once kit devices replace the ideal passives. Moving ss_hot's factors to tt one at a time gives -0.12 dB for the MOS corner, +0.33 dB for the rppd and TopMetal2 corner, -0.02 dB for cap_cmim, +0.92 dB for 85 C to 27 C, +0.08 dB for 1.14 V to 1.20 V and +0.14 dB for the bias table's 2.3% less current. The spirals' loss at wcs outweighs the rppd corner of RFB and RD2 in these designs.
    * - DR34
      - The earlier gain searches never held the 1 nH feed, and without a decoupling array their designs failed S22 and K through it.
      - serious
      - Every netlist that holds the 1 nH rows carries the damped decoupling array, with its C and damping as search variables.
      - study/gain, whose every netlist holds CDEC and RDEC and every search varies them
-     - closed for the study. The best design's array is 31.9 pF with 4.04 ohm. Through 1 nH its lowest S21 is 0.08 dB below the direct feed at ss_hot, and S22 at ff_cold is 0.9 dB better. No search with the direct feed alone was run, so the feed's cost to the search is not separated from this.
+     - closed for the study. The best design's array is 11.05 pF with 2.42 ohm, at the bottom of the search's range of C. Through 1 nH its lowest S21 is 0.08 dB below the direct feed at ss_hot and 0.7 dB below at ff_cold and ff_hot, and S22 at ff_cold is 1.4 dB better. No search with the direct feed alone was run, so the feed's cost to the search is not separated from this.
    * - GS1
      - The device tables sweep 20 fingers as one ng=20 instance, while the LNA's netlist and cells write fingers as m=N of ng=1. At the same bias PSP gives the m=N form 29% more Cgg, 44% more Cgd and 55% more Cdd. A small-signal equivalent built from the tables reads S21 about 3 dB high at 6.85 GHz and 10.6 GHz on the gain study's designs.
      - serious
      - The sizer takes device capacitances of the netlist's own finger form, from tables swept in that form or from a probe of the instance.
      - tests/gain_study.test: the equivalent from probed instances within 0.5 dB of ngspice on S21 at three frequencies, and the one from the tables as the listed miss gain_study-smallsignal-table
-     - open. With probed instances the equivalent is within 0.05 dB of ngspice on S21 and within 0.8 dB on S11 and S22 at tt and ss_hot, so the network model is right. The tables are not swept in the netlist's form yet.
+     - open. With probed instances the equivalent of the best design is within 0.12 dB of ngspice on S21 at tt and ss_hot, and within 1.04 dB on S22 and 0.3 dB on S11 at the band edges, so the network model is right. The tables are not swept in the netlist's form yet.
 
 Second reading of the plan
 --------------------------

@@ -63,6 +63,8 @@ margins {
     ff_bcs_85_1v26 364.957
 }
 search {
+    method es
+    style ideal
     seed 11
     evaluations 600
     batch 6

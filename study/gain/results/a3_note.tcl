@@ -63,6 +63,8 @@ margins {
     ff_bcs_85_1v26 420.702
 }
 search {
+    method es
+    style ideal
     seed 31
     evaluations 600
     batch 6

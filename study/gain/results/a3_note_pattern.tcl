@@ -64,6 +64,7 @@ margins {
 }
 search {
     method pattern
+    style ideal
     seed 1
     evaluations 400
     batch 6

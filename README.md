@@ -2,7 +2,7 @@
 
 functionsizer sizes a two-stage current-reuse UWB LNA (3.1 GHz to 10.6 GHz) for IHP SG13G2 1.2 V CMOS from closed-form equations in Tcl. Every size is then proved by transistor-level simulation in ngspice, by a Magic layout tiled from hand-drawn leaf cells, and by sign-off after extraction. The LNA is meant for the front end of an impulse-radio UWB receiver.
 
-The first cells are the sg13_lv_nmos arrays that M1 and M2 are built from, the bias block at transistor level with its op and start-up benches, and a catalogue of seven TopMetal2 spirals with their pi model, whose L is a partial-inductance sum of the drawn path, each signed off as its own cell. The S-parameter, noise and IIP3 benches are written and proved on networks with known answers. The sizer has its specification, its corner device tables and its first command, `verify-doc`. A gain study at transistor level (study/gain) found element values that hold every binding row at the four locked corners and both feeds at 5.79 mA, with a lowest S21 of 10.48 dB and little margin elsewhere. The sizing command itself, the bias block's layout, the supply step bench and the LNA are not built yet, and each of them has a row in signoff/pending.
+The first cells are the sg13_lv_nmos arrays that M1 and M2 are built from, the bias block at transistor level with its op and start-up benches, and a catalogue of seven TopMetal2 spirals with their pi model, whose L is a partial-inductance sum of the drawn path, each signed off as its own cell. The S-parameter, noise and IIP3 benches are written and proved on networks with known answers. The sizer has its specification, its corner device tables and its first command, `verify-doc`. A gain study at transistor level (study/gain) found element values that hold every binding row at the four locked corners and both feeds at 5.79 mA, with a lowest S21 of 10.58 dB (10.37 dB with kit rppd and cap_cmim) and little margin elsewhere. The sizing command itself, the bias block's layout, the supply step bench and the LNA are not built yet, and each of them has a row in signoff/pending.
 
 ## Setting up
 

@@ -1,6 +1,6 @@
 # Worst-case gain of the current-reuse LNA
 
-This study searches the element values of the two-stage current-reuse LNA at transistor level for the highest lowest S21 over the four locked corners (tt, ss_hot, ff_cold, ff_hot) and both VDD feeds (0 and 1 nH), with every other binding row of the specification and M1's headroom held. At the design current that the bias table allows, 5.79 mA at tt, the best design found reaches a lowest S21 of 10.48 dB at ss_hot through the 1 nH feed, with kit rppd segments and cap_cmim plates as well as with the study's own resistor model. Every other row is met, most of them with almost no margin. The S21 row is therefore within reach of the topology, but only just, and the study leaves out effects that will take from those margins (Not modelled, below). The figures in this note come from the run of `study/gain/run.sh` recorded in study/gain/summary.txt and study/gain/results/.
+This study searches the element values of the two-stage current-reuse LNA at transistor level for the highest lowest S21 over the four locked corners (tt, ss_hot, ff_cold, ff_hot) and both VDD feeds (0 and 1 nH), with every other binding row of the specification and M1's headroom held. At the design current that the bias table allows, 5.79 mA at tt, the best design found reaches a lowest S21 of 10.58 dB at ss_hot through the 1 nH feed with the study's own resistor model, and 10.37 dB at ff_hot through the 1 nH feed with kit rppd segments and cap_cmim plates. Every other row is met, most of them with almost no margin. The S21 row is therefore within reach of the topology, but only just, and the study leaves out effects that will take from those margins (Not modelled, below). The figures in this note come from the run of `study/gain/run.sh` recorded in study/gain/summary.txt and study/gain/results/.
 
 ## Circuit and model
 
@@ -41,7 +41,7 @@ The limits are read from spec/uwb_lna.tcl. The score of a candidate is its lowes
 
 ## What was run
 
-`study/gain/run.sh` (make gain-study) ran on 2026-12-24 and 2026-12-25 in six stages before its summary, each search on one ngspice thread in its own run folder, with fixed seeds and a limit by count of evaluations. One evaluation is four runs of rf.sp and a headroom run at each point not run before for the same stack.
+`study/gain/run.sh` (make gain-study) ran on 2026-12-25 in six stages before its summary, each search on one ngspice thread in its own run folder, with fixed seeds and a limit by count of evaluations. One evaluation is four runs of rf.sp and a headroom run at each point not run before for the same stack.
 
 | stage | what | evaluations |
 | --- | --- | --- |
@@ -52,77 +52,77 @@ The limits are read from spec/uwb_lna.tcl. The score of a candidate is its lowes
 | currents | the pattern search from the best loaded result at 5.5, 6.0, 6.5, 7.0 and 7.5 mA, loaded netlist | 300 each |
 | steps | the best design at its binding corner with one corner factor moved at a time | 14 runs of rf.sp |
 
-The stages ran one after another while the scripts grew. The attempts ran before search.tcl wrote the method and netlist style into a result, and the attempts and refine stages before rf.sp and headroom.sp carried `.option rshunt=1e15`, which the kit netlists need. A rerun of the refined best design with the option (rerun.tcl, ideal style) printed every figure of its result unchanged.
+The committed results are those of one whole run of run.sh on the final scripts, on six workers pinned to six cores, in 75 min. An earlier run, made while the scripts grew and before rf.sp and headroom.sp carried `.option rshunt=1e15`, gave other results for three of the four searches whose M2 carries the isolbox: some of their candidates failed their runs there and not here, so those searches took other paths. Its attempt 1 results and attempt 3's note_6ma results were equal to the digit.
 
 The two starts are a 6.0 mA design of an earlier probe at ss_hot with each spiral the family's nearest in L (note_6ma) and a start with a wider M1, a narrower M2 and a 2.6 nH LD1 (wide_m1). The search varies the finger counts of M1 and M2, the six spirals, RFB, RD2, CIN, CFB, C2, CO, COUT, CDEC and RDEC, and RLG2 where the attempt has it. The topology (the body of M2, the return of RFB, RLG2) and the design current are fixed within a search.
 
 ## Best design
 
-The best design is attempt 2's refined result from the note_6ma start (results/a2_note_loaded.tcl), M2 in its isolated p-well with RFB returned at RFIN. The spirals are given as L with leads, and R at typ.
+The best design is attempt 3's refined result from the wide_m1 start (results/a3_wide_loaded.tcl): M2 in its isolated p-well, RFB returned at RFIN, and an rppd across LG2. The spirals are given as L with leads, and R at typ.
 
 | element | value | element | value |
 | --- | --- | --- | --- |
-| design current | 5.79 mA at tt | RFB | 242.5 ohm (2 x 5 segments) |
-| M1 | 65 fingers, 130 um | RD2 | 25.17 ohm |
-| M2 | 83 fingers, 166 um, body at source | CIN | 6.78 pF |
-| LG1 | t2_d80_w5, 0.746 nH, 1.93 ohm | CFB | 19.65 pF |
-| LS1 | t1_d50_w10, 0.124 nH, 0.34 ohm | C2 | 6.81 pF |
-| LD1 | t4_d100_w3, 3.656 nH, 8.08 ohm, 13.96 GHz | CO | 5.96 pF |
-| LG2 | t1_d90_w4, 0.264 nH, 1.22 ohm | COUT | 4.28 pF |
-| LD2 | t2_d170_w4, 1.906 nH, 4.32 ohm | CDEC, RDEC | 31.91 pF, 4.04 ohm |
-| LOUT | t1_d170_w10, 0.493 nH, 0.86 ohm | RLG2 | none |
+| design current | 5.79 mA at tt | RFB | 244 ohm (2 x 5 segments) |
+| M1 | 83 fingers, 166 um | RD2 | 22.0 ohm |
+| M2 | 77 fingers, 154 um, body at source | RLG2 | 198.8 ohm |
+| LG1 | t2_d90_w10, 0.794 nH, 1.15 ohm | CIN | 6.45 pF |
+| LS1 | t1_d50_w10, 0.124 nH, 0.34 ohm | CFB | 3.76 pF |
+| LD1 | t5_d70_w3, 3.714 nH, 8.29 ohm, 13.98 GHz | C2 | 20.0 pF |
+| LG2 | t1_d90_w6, 0.251 nH, 0.83 ohm | CO | 4.47 pF |
+| LD2 | t4_d50_w6, 1.695 nH, 2.92 ohm | COUT | 1.63 pF |
+| LOUT | t2_d70_w8, 0.612 nH, 1.17 ohm | CDEC, RDEC | 11.05 pF, 2.42 ohm |
 
 Its figures with the loaded netlist, from the result file:
 
 | corner, feed | S21 min (dB) | S11 max (dB) | S22 max (dB) | NF max (dB) | K min | \|Delta\| max |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| tt, 0 nH | 11.86 | -10.30 | -9.82 | 3.95 | 1.150 | 0.603 |
-| tt, 1 nH | 11.79 | -10.38 | -10.62 | 3.96 | 1.160 | 0.603 |
-| ss_hot, 0 nH | 10.56 | -10.14 | -11.27 | 4.75 | 1.343 | 0.609 |
-| ss_hot, 1 nH | 10.48 | -10.21 | -11.87 | 4.76 | 1.357 | 0.609 |
-| ff_cold, 0 nH | 12.81 | -10.06 | -8.04 | 3.21 | 1.008 | 0.595 |
-| ff_cold, 1 nH | 12.75 | -10.14 | -8.93 | 3.22 | 1.016 | 0.595 |
-| ff_hot, 0 nH | 11.26 | -10.04 | -9.15 | 4.77 | 1.170 | 0.596 |
-| ff_hot, 1 nH | 11.20 | -10.11 | -10.17 | 4.77 | 1.179 | 0.596 |
+| tt, 0 nH | 11.93 | -10.30 | -9.95 | 3.64 | 1.314 | 0.588 |
+| tt, 1 nH | 11.86 | -10.38 | -11.37 | 3.66 | 1.332 | 0.588 |
+| ss_hot, 0 nH | 10.66 | -10.12 | -11.48 | 4.32 | 1.488 | 0.597 |
+| ss_hot, 1 nH | 10.58 | -10.18 | -12.84 | 4.34 | 1.510 | 0.597 |
+| ff_cold, 0 nH | 12.86 | -10.04 | -8.08 | 2.97 | 1.147 | 0.577 |
+| ff_cold, 1 nH | 12.18 | -10.12 | -9.46 | 2.99 | 1.198 | 0.577 |
+| ff_hot, 0 nH | 11.31 | -10.05 | -9.41 | 4.44 | 1.365 | 0.576 |
+| ff_hot, 1 nH | 10.61 | -10.12 | -10.92 | 4.47 | 1.383 | 0.576 |
 
-M1's least VDS1 margin is 101.9 mV at ss, bcs, -40 C, 1.14 V, and 117.1 mV at ss_cold (ss, wcs, -40 C, 1.14 V). Every 1.14 V ss point lies between those and 136 mV, and the rest above 224 mV. The lowest S21 falls at the band's upper edge: at ss_hot through the direct feed the point deck of the small-signal check reads 12.03 dB at 3.1 GHz, 13.24 dB at 6.85 GHz and 10.62 dB at 10.6 GHz.
+M1's least VDS1 margin is 111.3 mV at ss, bcs, -40 C, 1.14 V, and 124.7 mV at ss_cold (ss, wcs, -40 C, 1.14 V). Every 1.14 V ss point lies between those and 143 mV, and the rest above 233 mV. The lowest S21 falls at the band's upper edge: at ss_hot through the direct feed the point deck of the small-signal check reads 11.73 dB at 3.1 GHz, 13.54 dB at 6.85 GHz and 10.73 dB at 10.6 GHz.
 
-The design is a search's optimum, so it sits on its limits. S11 is within 0.1 dB of -10 dB at ff_cold and ff_hot, S22 within 0.04 dB of -8 dB at ff_cold through the direct feed, K is 1.008 at ff_cold, the headroom is 1.9 mV over its target, and only S21 has 0.48 dB to spare. Extraction, mismatch and the unmodelled losses below will take more than that from some row.
+The design is a search's optimum, so it sits on its limits. S11 is within 0.05 dB of -10 dB at ff_cold and ff_hot and within 0.4 dB at every corner, and S22 is within 0.08 dB of -8 dB at ff_cold through the direct feed. NF keeps 0.53 dB, K 0.15 and the headroom 11 mV, and S21 0.58 dB with the loaded netlist and 0.37 dB with kit devices. Extraction, mismatch and the unmodelled losses below will take more than that from some row.
 
-CFB of 19.65 pF is at the top of the search's range, so CFB only blocks DC and RFB alone sets the feedback. LD1 is the largest family spiral of 3 um that passes the self-resonance rule, 3.66 nH with 8.1 ohm, which the isolated p-well pays for in headroom. Earlier searches with another spiral model put LD1 near 2.2 nH to 2.3 nH with w of 3 um to 4 um.
+ff_hot through the 1 nH feed is only 0.03 dB above ss_hot. The 1 nH feed costs this design 0.7 dB at ff_cold and ff_hot and 0.08 dB at ss_hot: the search chose an array of 11 pF with 2.4 ohm, the bottom of CDEC's range, and the feed and array resonate near 1.5 GHz. C2 of 20 pF is at the top of its range, so it only blocks DC. LD1 is the largest family spiral that passes the self-resonance rule, 3.71 nH with 8.3 ohm in 3 um of TopMetal2, which the isolated p-well pays for in headroom. Earlier searches with another spiral model put LD1 near 2.2 nH to 2.3 nH with w of 3 um to 4 um.
 
 ## Attempts
 
 | attempt | lever | best lowest S21 | what binds |
 | --- | --- | --- | --- |
 | 1 | M2 with its body at VSS | 9.43 dB (wide_m1) and 9.34 dB (note_6ma) | the headroom at ss, bcs, -40 C, 1.14 V (102.6 mV and 100.9 mV), S11 and S22 at ff_cold |
-| 2 | M2 in an isolated p-well, body at its source | 10.48 dB (note_6ma) and 9.53 dB (wide_m1) | S11, S22 and K at ff_cold, S11 at ff_hot, and the headroom (101.9 mV) |
-| 3 | as 2, with an rppd across LG2 for series peaking at the interstage | 10.37 dB (wide_m1) and 9.72 dB (note_6ma) | NF at ss_hot and ff_hot, S11 at ss_hot, S22 at ff_cold, the headroom (104.0 mV) |
+| 2 | M2 in an isolated p-well, body at its source | 10.40 dB (note_6ma) and 9.24 dB (wide_m1) | S11, S22 and K at ff_cold, and S11 at ff_hot |
+| 3 | as 2, with an rppd across LG2 for series peaking at the interstage | 10.58 dB (wide_m1) and 9.72 dB (note_6ma) | S11 and S22 at ff_cold, S11 at ff_hot and ss_hot |
 
-Each row is the better of two starts after all three phases, and study/gain/summary.txt lists every phase with what it left tight. In every attempt and phase the lowest S21 falls at ss_hot through the 1 nH feed.
+Each row is the better of two starts after all three phases, and study/gain/summary.txt lists every phase with what it left tight. In every attempt the lowest S21 of the final phase falls at ss_hot through the 1 nH feed.
 
 Attempt 1 ends on the headroom. With M2's body at VSS, VGS2 carries M2's body effect, so the source of M2, and with it VDS1, sits lower. Both of its designs use 5-turn LD1 near the self-resonance rule (3.15 nH with 5.8 ohm, and 3.71 nH with 8.3 ohm), hold M2 at 186 um to 190 um, and sit within 3 mV of the headroom target.
 
-Attempt 2 takes about 60 mV of VGS2 back (study/headroom), which the search spends on LD1's resistance and a smaller M2 (166 um), whose lower Cgs2 lightens the interstage node. It gains 1.05 dB over attempt 1. The two starts end 0.95 dB apart, so the search is not global. The wide_m1 start kept 142 mV of headroom that it could not turn into gain.
+Attempt 2 takes about 60 mV of VGS2 back (study/headroom), which the search spends on LD1's resistance and a smaller M2 (178 um). It gains 0.97 dB over attempt 1 and keeps 120 mV of headroom, so the matches bind it, not the headroom. The two starts end 1.16 dB apart, so the search is not global.
 
-Attempt 3's resistor across LG2 did not help. The search drove it up to 302 ohm in one start, where it does little, and kept it at 71 ohm in the other, which ended lower. Earlier searches used it to restore K after raising LG2, and here K does not bind at the high band edge, where S21 is lowest.
+Attempt 3 adds 0.18 dB over attempt 2 from the same lever set, with RLG2 at 199 ohm across a 0.25 nH LG2, a smaller M2 (154 um) and a larger M1 (166 um). Its other start kept RLG2 at 71 ohm and ended at 9.72 dB, and the 0.86 dB between the two starts is larger than the lever's gain, so the study does not show that RLG2 itself is worth the 0.18 dB.
 
 The return of RFB at RFIN was kept in every attempt. Earlier searches found it best, and the other returns were not searched.
 
 ## Binding corner
 
-ss_hot through the 1 nH feed binds every design of the study, 0.72 dB below ff_hot on the best design. study/gain/steps.tcl moved one corner factor of ss_hot at a time to its tt value on the best design (results/steps.txt, feed 1 nH). The stack current stays at ss_hot's 5.655 mA until its own step sets tt's 5.79 mA.
+ss_hot through the 1 nH feed binds every final design of the study, and on the best design ff_hot through 1 nH lies only 0.03 dB above it. study/gain/steps.tcl moved one corner factor of ss_hot at a time to its tt value on the best design (results/steps.txt, feed 1 nH). The stack current stays at ss_hot's 5.655 mA until its own step sets tt's 5.79 mA.
 
 | factor moved to tt | alone (dB) | after the ones above (dB) |
 | --- | ---: | ---: |
-| MOS corner ss to tt | -0.08 | -0.08 |
-| rppd and TopMetal2 corner wcs to typ | +0.34 | +0.27 |
-| cap_cmim corner wcs to typ | -0.03 | +0.23 |
-| temperature 85 C to 27 C | +0.91 | +1.11 |
-| supply 1.14 V to 1.20 V | +0.08 | +1.16 |
-| stack current 5.655 mA to 5.79 mA | +0.13 | +1.31 |
+| MOS corner ss to tt | -0.12 | -0.12 |
+| rppd and TopMetal2 corner wcs to typ | +0.33 | +0.21 |
+| cap_cmim corner wcs to typ | -0.02 | +0.19 |
+| temperature 85 C to 27 C | +0.92 | +1.07 |
+| supply 1.14 V to 1.20 V | +0.08 | +1.12 |
+| stack current 5.655 mA to 5.79 mA | +0.14 | +1.28 |
 
-Temperature alone is worth 0.9 dB, through the mobility of M1 and M2 at a fixed current. The res corner is next, 0.34 dB, because it raises the spirals' TopMetal2 sheet from 11 to 15 mohm/sq together with the rppd sheet, and LD1 (8.1 ohm at typ, 11.3 ohm at wcs) sets the interstage node's Q at 10.6 GHz. The slow MOS corner costs nothing at a fixed current, so ss_hot binds through its temperature, its passives and the 2.3% less current that the bias table gives it. ff_hot shares the temperature but has the bcs passives, with LD1 at 5.2 ohm, and 1.0% more current, which puts it 0.7 dB above ss_hot. The designs behind DR19 found ff_hot lowest with feedback and load resistors that the low rppd corner weakened. In this design RFB and RD2 follow rppd, but the spirals' loss at wcs weighs more.
+Temperature alone is worth 0.9 dB, through the mobility of M1 and M2 at a fixed current. The res corner is next, 0.33 dB, because it raises the spirals' TopMetal2 sheet from 11 to 15 mohm/sq together with the rppd sheet, and LD1 (8.3 ohm at typ, 11.7 ohm at wcs) sets the interstage node's Q at 10.6 GHz. The slow MOS corner costs nothing at a fixed current, so ss_hot binds through its temperature, its passives and the 2.3% less current that the bias table gives it. ff_hot shares the temperature but has the bcs passives, with LD1 at 5.3 ohm, and 1.0% more current. Through the direct feed that puts it 0.65 dB above ss_hot, and through 1 nH the feed's loss at the fast corners brings it within 0.03 dB. The designs behind DR19 found ff_hot lowest with feedback and load resistors that the low rppd corner weakened. In these designs RFB and RD2 follow rppd too, but the spirals' loss at wcs weighs more.
 
 ## Design current
 
@@ -130,29 +130,29 @@ The best design was searched again with the pattern search at five design curren
 
 | design current | lowest S21 | misses | Pdc at ff_hot, ff_cold | Pdc at the 1.26 V crossings | headroom at the slow cold points |
 | --- | ---: | --- | --- | --- | --- |
-| 5.5 mA | 10.24 dB | none | 7.49 mW, passes | 9.21 mW, passes | 114.4 mV, passes |
-| 5.79 mA (best design) | 10.48 dB | none | 7.89 mW, passes | 9.69 mW, passes | 101.9 mV, passes |
-| 6.0 mA | 10.63 dB | none | 8.17 mW, passes | 10.04 mW, breaks | 101.0 mV, passes |
-| 6.5 mA | 10.11 dB | headroom 95.9 mV | 8.85 mW, passes | 10.87 mW, breaks | 95.9 mV, breaks |
-| 7.0 mA | 10.31 dB | headroom 94.8 mV, S11 -9.78 dB at ff_cold | 9.52 mW, passes | 11.70 mW, breaks | 94.8 mV, breaks |
-| 7.5 mA | 10.71 dB | headroom 77.1 mV, S11, K 0.994 at ff_cold | 10.20 mW, breaks | 12.53 mW, breaks | 77.1 mV, breaks |
+| 5.5 mA | 10.29 dB | none | 7.49 mW, passes | 9.21 mW, passes | 123.7 mV, passes |
+| 5.79 mA (best design) | 10.58 dB | none | 7.89 mW, passes | 9.69 mW, passes | 111.3 mV, passes |
+| 6.0 mA | 10.82 dB | none | 8.17 mW, passes | 10.04 mW, breaks | 102.6 mV, passes |
+| 6.5 mA | 10.83 dB | headroom 89.8 mV | 8.85 mW, passes | 10.87 mW, breaks | 89.8 mV, breaks |
+| 7.0 mA | 10.89 dB | headroom 77.9 mV, S11 -9.97 dB at ss_hot | 9.52 mW, passes | 11.70 mW, breaks | 77.9 mV, breaks |
+| 7.5 mA | 10.46 dB | headroom 80.0 mV, S11 -8.64 dB at ff_cold | 10.20 mW, breaks | 12.53 mW, breaks | 80.0 mV, breaks |
 
-Every Pdc bound falls at ss, bcs, 85 C, 1.26 V among the crossings, so the crossing's power binds first, between 5.79 mA and 6.0 mA. The locked corners alone would allow up to about 7.2 mA (DR21). Above 6.0 mA the design of the isolated p-well runs out of headroom at ss, bcs, -40 C, 1.14 V, and its searches from 5.79 mA ended short of the headroom target within 300 evaluations. That is the headroom bound of DR22 for this design's 8.1 ohm LD1. A design with less resistance in LD1 can carry more current, at the cost of S21 at the same current. From 5.5 mA to 6.0 mA the lowest S21 rises by about 0.8 dB a milliampere. The 6.5 mA and 7.0 mA searches, which still miss, read lower than the 6.0 mA one, so the table does not show what a design held at every row would reach there.
+Every Pdc bound falls at ss, bcs, 85 C, 1.26 V among the crossings, so the crossing's power binds first, between 5.79 mA and 6.0 mA. The locked corners alone would allow up to about 7.2 mA (DR21). Above 6.0 mA the design of the isolated p-well runs out of headroom at ss, bcs, -40 C, 1.14 V, and its searches from 5.79 mA ended short of the headroom target within 300 evaluations. That is the headroom bound of DR22 for this design's 8.3 ohm LD1. A design with less resistance in LD1 can carry more current, at the cost of S21 at the same current. From 5.5 mA to 6.0 mA the lowest S21 rises by about 1.1 dB a milliampere. The searches from 6.5 mA up, which still miss, gain little more, so the table does not show what a design held at every row would reach there.
 
 ## Kit rppd and cap_cmim
 
-Each loaded result was run again with every resistor as rppd segments and every capacitor as cap_cmim plates (results/*_kit.tcl). The lowest S21 moves by 0.00 dB to 0.05 dB, and the best design reads 10.48 dB with every row met and the headroom at 101.7 mV.
+Each loaded result was run again with every resistor as rppd segments and every capacitor as cap_cmim plates (results/*_kit.tcl). The lowest S21 moves by 0.02 dB to 0.04 dB on five of the six designs. On the best design it falls by 0.21 dB to 10.37 dB, at ff_hot through the 1 nH feed, with every row met and the headroom at 111.1 mV. That is the case in which the design leans most on its decoupling array, whose 2.4 ohm becomes 230 segments in parallel. The cause of the drop was not separated further.
 
 | attempt, start | loaded (dB) | kit (dB) | kit misses |
 | --- | ---: | ---: | --- |
 | 1, note_6ma | 9.34 | 9.31 | none |
 | 1, wide_m1 | 9.43 | 9.40 | none |
-| 2, note_6ma | 10.48 | 10.48 | none |
-| 2, wide_m1 | 9.53 | 9.48 | none |
+| 2, note_6ma | 10.40 | 10.37 | K 0.999 at ff_cold |
+| 2, wide_m1 | 9.24 | 9.21 | S11 -9.97 dB at ff_cold |
 | 3, note_6ma | 9.72 | 9.68 | none |
-| 3, wide_m1 | 10.37 | 10.35 | NF 5.02 dB at ss_hot |
+| 3, wide_m1 | 10.58 | 10.37 (ff_hot, 1 nH) | none |
 
-The loaded netlist came out of a first kit rerun of the refined ideal results, in which each resistor was the fewest segments within 2% of its value. RFB became 60 segments. On the best ideal design (results/a2_note_pattern.tcl) S11 at tt moved from -10.28 dB to -9.85 dB and missed at every corner, K at ff_cold fell to 0.995, and the lowest S21 fell by 0.14 dB to 10.15 dB. In probes outside the scripts, rppd segments with ideal capacitors gave -9.83 dB at tt, the ideal netlist with two 13.5 fF capacitors at the ends of RFB gave -9.90 dB, and cap_cmim plates with ideal resistors moved S11 and S21 by 0.02 dB, so the cause is the segments' substrate capacitance on RFB. Resistors are now the fewest segments within 5%, the loaded netlist carries that capacitance, and the third phase searched with it.
+The loaded netlist came out of a kit rerun in the earlier run, in which each resistor was the fewest segments within 2% of its value. RFB became 60 segments. On that run's best ideal design S11 at tt moved from -10.28 dB to -9.85 dB and missed at every corner, K at ff_cold fell to 0.995, and the lowest S21 fell by 0.14 dB. In probes outside the scripts, rppd segments with ideal capacitors gave -9.83 dB at tt, the ideal netlist with two 13.5 fF capacitors at the ends of RFB gave -9.90 dB, and cap_cmim plates with ideal resistors moved S11 and S21 by 0.02 dB, so the cause was the segments' substrate capacitance on RFB. Resistors are now the fewest segments within 5%, the loaded netlist carries that capacitance, and the third phase searches with it. Two designs still miss by a hair with kit devices, because the kit's rppd also differs from the ideal resistor in value at the corners (its head resistance does not follow the res corner) and in its distributed capacitance.
 
 ## Small-signal equivalent
 
@@ -162,13 +162,13 @@ With the probed devices the equivalent follows ngspice closely. With the device 
 
 | best design, tt | 3.1 GHz | 6.85 GHz | 10.6 GHz |
 | --- | --- | --- | --- |
-| S21, ngspice | 13.17 dB | 14.79 dB | 11.91 dB |
-| S21, probed devices | 13.12 dB | 14.79 dB | 11.96 dB |
-| S21, device table | 12.64 dB | 17.58 dB | 14.94 dB |
-| S11, ngspice / probed / table | -11.91 / -11.66 / -11.02 dB | -11.27 / -12.06 / -10.18 dB | -10.55 / -10.55 / -12.91 dB |
-| S22, ngspice / probed / table | -11.41 / -11.30 / -10.38 dB | -14.05 / -13.53 / -10.72 dB | -12.60 / -11.93 / -15.16 dB |
+| S21, ngspice | 12.75 dB | 15.08 dB | 11.99 dB |
+| S21, probed devices | 12.63 dB | 15.03 dB | 11.97 dB |
+| S21, device table | 12.34 dB | 17.89 dB | 15.19 dB |
+| S11, ngspice / probed / table | -10.92 / -10.74 / -10.56 dB | -16.55 / -18.63 / -11.83 dB | -10.53 / -10.43 / -20.81 dB |
+| S22, ngspice / probed / table | -15.54 / -15.33 / -13.34 dB | -11.72 / -11.22 / -9.08 dB | -13.05 / -12.07 / -13.46 dB |
 
-At ss_hot the probed equivalent is within 0.03 dB on S21, 0.66 dB on S11 and 0.74 dB on S22 at the three frequencies. The network model, with the spirals' pi, the passives at their corner values and the port and feed handling of lib/nodal.tcl, is therefore right, and the remaining part of S11 and S22 is the transistor's own detail that five figures leave out: the body transconductance of M1 (6.0 mS, 12.5% of gm in the note_6ma start at tt), whose source rides on LS1, its source-to-bulk capacitance, and the gate-to-bulk capacitance that the recipe books to Cgs.
+At ss_hot the probed equivalent is within 0.08 dB on S21, within 0.3 dB on S11 at the band edges (2.1 dB at 6.85 GHz, where S11 is near -18 dB) and within 1.04 dB on S22 at the three frequencies. The network model, with the spirals' pi, the passives at their corner values and the port and feed handling of lib/nodal.tcl, is therefore right, and the remaining part of S11 and S22 is the transistor's own detail that five figures leave out: the body transconductance of M1 (6.0 mS, 12.5% of gm in the note_6ma start at tt), whose source rides on LS1, its source-to-bulk capacitance, and the gate-to-bulk capacitance that the recipe books to Cgs.
 
 The table parts from ngspice because of the finger form, not the network. The device tables sweep 20 fingers as one instance with ng=20, while the LNA, like cells/m1_array.spice, writes its fingers as m=N of ng=1. At VGS 0.667 V and VDS 0.522 V (M1 of the note_6ma start at tt), PSP gives the m=N form 29% more Cgg (260 fF against 201 fF for 156 um), 44% more Cgd (96.9 fF against 67.4 fF) and 55% more Cdd, with the same gm within 0.1%. Giving the ng=1 instances the source and drain areas of shared diffusion moves only Cdd. The sizer's network model will be right only with device capacitances of the netlist's own finger form, and tests/gain_study.test keeps the table-based equivalent as a listed miss (gain_study-smallsignal-table) until then.
 
