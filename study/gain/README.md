@@ -89,15 +89,15 @@ M1's least VDS1 margin is 111.3 mV at ss, bcs, -40 C, 1.14 V, and 124.7 mV at ss
 
 The design is a search's optimum, so it sits on its limits. S11 is within 0.05 dB of -10 dB at ff_cold and ff_hot and within 0.4 dB at every corner, and S22 is within 0.08 dB of -8 dB at ff_cold through the direct feed. NF keeps 0.53 dB, K 0.15 and the headroom 11 mV, and S21 0.58 dB with the loaded netlist and 0.37 dB with kit devices. Extraction, mismatch and the unmodelled losses below will take more than that from some row.
 
-ff_hot through the 1 nH feed is only 0.03 dB above ss_hot. The 1 nH feed costs this design 0.7 dB at ff_cold and ff_hot and 0.08 dB at ss_hot: the search chose an array of 11 pF with 2.4 ohm, the bottom of CDEC's range, and the feed and array resonate near 1.5 GHz. C2 of 20 pF is at the top of its range, so it only blocks DC. LD1 is the largest family spiral that passes the self-resonance rule, 3.71 nH with 8.3 ohm in 3 um of TopMetal2, which the isolated p-well pays for in headroom. Earlier searches with another spiral model put LD1 near 2.2 nH to 2.3 nH with w of 3 um to 4 um.
+ff_hot through the 1 nH feed is only 0.03 dB above ss_hot. The 1 nH feed costs this design 0.7 dB at ff_cold and ff_hot and 0.08 dB at ss_hot. Its array is 11 pF with 2.4 ohm, at the bottom of CDEC's range, and resonates with the feed near 1.5 GHz. C2 of 20 pF is at the top of its range, so it only blocks DC. LD1 is the largest family spiral that passes the self-resonance rule, 3.71 nH with 8.3 ohm in 3 um of TopMetal2, which the isolated p-well pays for in headroom. Earlier searches with another spiral model put LD1 near 2.2 nH to 2.3 nH with w of 3 um to 4 um.
 
 ## Attempts
 
 | attempt | lever | best lowest S21 | what binds |
 | --- | --- | --- | --- |
 | 1 | M2 with its body at VSS | 9.43 dB (wide_m1) and 9.34 dB (note_6ma) | the headroom at ss, bcs, -40 C, 1.14 V (102.6 mV and 100.9 mV), S11 and S22 at ff_cold |
-| 2 | M2 in an isolated p-well, body at its source | 10.40 dB (note_6ma) and 9.24 dB (wide_m1) | S11, S22 and K at ff_cold, and S11 at ff_hot |
-| 3 | as 2, with an rppd across LG2 for series peaking at the interstage | 10.58 dB (wide_m1) and 9.72 dB (note_6ma) | S11 and S22 at ff_cold, S11 at ff_hot and ss_hot |
+| 2 | M2 in an isolated p-well, body at its source | 10.40 dB (note_6ma) and 9.24 dB (wide_m1) | S11, S22 and K at ff_cold |
+| 3 | as 2, with an rppd across LG2 for series peaking at the interstage | 10.58 dB (wide_m1) and 9.72 dB (note_6ma) | S11 and S22 at ff_cold, S11 at ff_hot |
 
 Each row is the better of two starts after all three phases, and study/gain/summary.txt lists every phase with what it left tight. In every attempt the lowest S21 of the final phase falls at ss_hot through the 1 nH feed.
 
@@ -122,7 +122,7 @@ ss_hot through the 1 nH feed binds every final design of the study, and on the b
 | supply 1.14 V to 1.20 V | +0.08 | +1.12 |
 | stack current 5.655 mA to 5.79 mA | +0.14 | +1.28 |
 
-Temperature alone is worth 0.9 dB, through the mobility of M1 and M2 at a fixed current. The res corner is next, 0.33 dB, because it raises the spirals' TopMetal2 sheet from 11 to 15 mohm/sq together with the rppd sheet, and LD1 (8.3 ohm at typ, 11.7 ohm at wcs) sets the interstage node's Q at 10.6 GHz. The slow MOS corner costs nothing at a fixed current, so ss_hot binds through its temperature, its passives and the 2.3% less current that the bias table gives it. ff_hot shares the temperature but has the bcs passives, with LD1 at 5.3 ohm, and 1.0% more current. Through the direct feed that puts it 0.65 dB above ss_hot, and through 1 nH the feed's loss at the fast corners brings it within 0.03 dB. The designs behind DR19 found ff_hot lowest with feedback and load resistors that the low rppd corner weakened. In these designs RFB and RD2 follow rppd too, but the spirals' loss at wcs weighs more.
+Temperature alone is worth 0.9 dB, through the mobility of M1 and M2 at a fixed current. The res corner is next, 0.33 dB, because it raises the spirals' TopMetal2 sheet from 11 to 15 mohm/sq together with the rppd sheet, and LD1 (8.3 ohm at typ, 11.7 ohm at wcs) sets the interstage node's Q at 10.6 GHz. At a fixed current the slow MOS corner gains 0.12 dB over tt, so ss_hot binds through its temperature, its passives and the 2.3% less current that the bias table gives it. ff_hot shares the temperature but has the bcs passives, with LD1 at 5.3 ohm, and 1.0% more current. Through the direct feed that puts it 0.65 dB above ss_hot, and through 1 nH the feed's loss at the fast corners brings it within 0.03 dB. The designs behind DR19 found ff_hot lowest with feedback and load resistors that the low rppd corner weakened. In these designs RFB and RD2 follow rppd too, but the spirals' loss at wcs weighs more.
 
 ## Design current
 
@@ -152,7 +152,7 @@ Each loaded result was run again with every resistor as rppd segments and every 
 | 3, note_6ma | 9.72 | 9.68 | none |
 | 3, wide_m1 | 10.58 | 10.37 (ff_hot, 1 nH) | none |
 
-The loaded netlist came out of a kit rerun in the earlier run, in which each resistor was the fewest segments within 2% of its value. RFB became 60 segments. On that run's best ideal design S11 at tt moved from -10.28 dB to -9.85 dB and missed at every corner, K at ff_cold fell to 0.995, and the lowest S21 fell by 0.14 dB. In probes outside the scripts, rppd segments with ideal capacitors gave -9.83 dB at tt, the ideal netlist with two 13.5 fF capacitors at the ends of RFB gave -9.90 dB, and cap_cmim plates with ideal resistors moved S11 and S21 by 0.02 dB, so the cause was the segments' substrate capacitance on RFB. Resistors are now the fewest segments within 5%, the loaded netlist carries that capacitance, and the third phase searches with it. Two designs still miss by a hair with kit devices, because the kit's rppd also differs from the ideal resistor in value at the corners (its head resistance does not follow the res corner) and in its distributed capacitance.
+The loaded netlist came out of a kit rerun in the earlier run, in which each resistor was the fewest segments within 2% of its value. RFB became 60 segments. On that run's best ideal design S11 at tt moved from -10.28 dB to -9.85 dB and missed at every corner, K at ff_cold fell to 0.995, and the lowest S21 fell by 0.14 dB. In probes outside the scripts, rppd segments with ideal capacitors gave -9.83 dB at tt, the ideal netlist with two 13.5 fF capacitors at the ends of RFB gave -9.90 dB, and cap_cmim plates with ideal resistors moved S11 and S21 by 0.02 dB, so the cause was the segments' substrate capacitance on RFB. Resistors are now the fewest segments within 5%, the loaded netlist carries that capacitance, and the third phase searches with it. Two designs still miss by a hair with kit devices. The kit's rppd also differs from the loaded model in its value at the corners (its head resistance does not follow the res corner) and in how its capacitance is spread along a string, and which of these moves them was not separated.
 
 ## Small-signal equivalent
 
