@@ -456,3 +456,49 @@ test gain_study-summary-refusals "a missing result or one with an unknown key is
     list $missing [string match "*no result at*a3_wide_kit.tcl*" $output_missing] \
         $unknown [string match "*unknown key notes*" $output_unknown] [file exists [file join $gain_study_scratch refused.txt]]
 } -result {2 1 2 1 0}
+
+# BOUNDS OF A DESIGN CURRENT
+# The design currents at which the worst sample draws exactly 9.7 mW, worked
+# by hand from the table's ratios, worst ratios and bias currents.
+proc gain_study_current_at {point} {
+    set run [dict get $gain::table runs $point]
+    set ratio [expr {[dict exists $run worst_ratio] ? [dict get $run worst_ratio] : [dict get $gain::table worst_ratio_elsewhere]}]
+    expr {(9.7 / [dict get $run vdd] - [dict get $run bias_ma]) / ([dict get $run stack_ratio] * $ratio)}
+}
+
+proc gain_study_bounds {current {margins {}}} {
+    set points {ss_wcs_m40_1v14 150 ss_bcs_m40_1v14 150}
+    gain::current_bounds [dict create design [dict create current_ma $current] margins [dict merge $points $margins]]
+}
+
+test gain_study-bounds-crossing "the crossing's Pdc breaks just past 9.7 mW and passes just inside" -body {
+    set limit [gain_study_current_at ss_bcs_85_1v26]
+    lmap current [list [expr {$limit * 0.9999}] [expr {$limit * 1.0001}]] {
+        lrange [lindex [gain_study_bounds $current] 1] 1 2
+    }
+} -result {{ss_bcs_85_1v26 passes} {ss_bcs_85_1v26 breaks}}
+
+test gain_study-bounds-locked "the locked corners' Pdc breaks just past 9.7 mW and passes just inside" -body {
+    set limit [gain_study_current_at ff_bcs_m40_1v26]
+    lmap current [list [expr {$limit * 0.9999}] [expr {$limit * 1.0001}]] {
+        lrange [lindex [gain_study_bounds $current] 0] 1 2
+    }
+} -result {{ff_bcs_m40_1v26 passes} {ff_bcs_m40_1v26 breaks}}
+
+test gain_study-bounds-locked-order "the higher of ff_hot and ff_cold is picked in both orders" -body {
+    set saved $gain::table
+    set picks [list [lindex [gain_study_bounds 5.79] 0 1]]
+    dict set gain::table runs ff_bcs_85_1v26 stack_ratio 1.05
+    lappend picks [lindex [gain_study_bounds 5.79] 0 1]
+    set gain::table $saved
+    set picks
+} -result {ff_bcs_m40_1v26 ff_bcs_85_1v26}
+
+test gain_study-bounds-headroom "the least slow cold headroom is picked in both orders and judged at 100 mV" -body {
+    list [lindex [gain_study_bounds 5.79 {ss_bcs_m40_1v14 99.9 ss_wcs_m40_1v14 120}] 2] \
+        [lindex [gain_study_bounds 5.79 {ss_bcs_m40_1v14 120 ss_wcs_m40_1v14 100.1}] 2]
+} -result {{99.9 ss_bcs_m40_1v14 breaks} {100.1 ss_wcs_m40_1v14 passes}}
+
+test gain_study-bounds-missing "a result without a slow cold point's headroom is refused" -body {
+    gain::current_bounds [dict create design [dict create current_ma 5.79] margins {ss_wcs_m40_1v14 150}]
+} -returnCodes error -result {gain: the result has no headroom at ss_bcs_m40_1v14}

@@ -1,9 +1,11 @@
 package require textfile
 
 namespace eval gain {
-    # Our target, not the specification's: M1 at least 100 mV above vdss1 at
-    # every case of the bias table.
+    # Our targets, not the specification's: M1 at least 100 mV above vdss1 at
+    # every case of the bias table, and the worst mismatch sample within
+    # 9.7 mW at every 1.26 V case (the specification's limit is 10 mW).
     variable headroom_min_mv 100
+    variable pdc_target_mw 9.7
 
     # A missed row costs this many dB of S21 a unit of its miss, so that the
     # search can walk back from an infeasible design. Headroom counts a unit
@@ -114,4 +116,48 @@ proc gain::score {cases margins limits} {
         s21_meets [expr {$s21 >= [dict get $limits s21_min_db]}] \
         misses $misses \
         headroom_least_mv [lindex $least 1] headroom_least_point [lindex $least 0]
+}
+
+# BOUNDS OF A DESIGN CURRENT
+# The worst-sample Pdc at the locked corners of the highest supply and at
+# the other points of that supply, and M1's least headroom at the slow cold
+# points of the lowest supply, each as {value point passes|breaks}. Ties keep
+# the first point of the table.
+proc gain::current_bounds {result} {
+    variable corners
+    variable table
+    variable headroom_min_mv
+    variable pdc_target_mw
+    set design_ma [dict get $result design current_ma]
+    set locked [lmap {name corner} $corners {dict get $corner point}]
+    set supplies [lmap point [biastable::points $table] {dict get $table runs $point vdd}]
+    set highest [tcl::mathfunc::max {*}$supplies]
+    set lowest [tcl::mathfunc::min {*}$supplies]
+    set worst_locked {}
+    set worst_crossing {}
+    set least_headroom {}
+    foreach point [biastable::points $table] {
+        set run [dict get $table runs $point]
+        if {[dict get $run vdd] == $highest} {
+            set pdc [biastable::pdc_mw $table $point $design_ma]
+            set which [expr {$point in $locked ? "worst_locked" : "worst_crossing"}]
+            if {[set $which] eq "" || $pdc > [lindex [set $which] 0]} {
+                set $which [list $pdc $point]
+            }
+        }
+        if {[dict get $run process] eq "ss" && [dict get $run temp] < 0 && [dict get $run vdd] == $lowest} {
+            if {![dict exists $result margins $point]} {
+                refuse "the result has no headroom at $point"
+            }
+            set margin [dict get $result margins $point]
+            if {$least_headroom eq "" || $margin < [lindex $least_headroom 0]} {
+                set least_headroom [list $margin $point]
+            }
+        }
+    }
+    foreach which {worst_locked worst_crossing} {
+        lappend $which [expr {[lindex [set $which] 0] <= $pdc_target_mw ? "passes" : "breaks"}]
+    }
+    lappend least_headroom [expr {[lindex $least_headroom 0] >= $headroom_min_mv ? "passes" : "breaks"}]
+    list $worst_locked $worst_crossing $least_headroom
 }

@@ -13,9 +13,6 @@ if {[dict get $options -print] ni {"" best}} {
 set results_dir [dict get $options -results]
 
 # RESULTS
-# Our target for Pdc is the worst mismatch sample within 9.7 mW at every
-# 1.26 V point of the bias table (the specification's limit is 10 mW).
-set pdc_target_mw 9.7
 set attempts {
     1 {a1_note a1_wide}
     2 {a2_note a2_wide}
@@ -103,44 +100,6 @@ proc misses_text {result} {
     }] "; "
 }
 
-# Pdc bounds of a design current: the worst sample at the locked 1.26 V
-# corners, the worst at the other 1.26 V points, and M1's least headroom at
-# the slow cold points
-proc bounds {result} {
-    global pdc_target_mw
-    set design_ma [dict get $result design current_ma]
-    set locked [lmap {name corner} $gain::corners {dict get $corner point}]
-    set highest [tcl::mathfunc::max {*}[lmap point [biastable::points $gain::table] {dict get $gain::table runs $point vdd}]]
-    set lowest [tcl::mathfunc::min {*}[lmap point [biastable::points $gain::table] {dict get $gain::table runs $point vdd}]]
-    set worst_locked {0 ""}
-    set worst_crossing {0 ""}
-    set least_headroom {1e9 ""}
-    foreach point [biastable::points $gain::table] {
-        set run [dict get $gain::table runs $point]
-        if {[dict get $run vdd] == $highest} {
-            set pdc [biastable::pdc_mw $gain::table $point $design_ma]
-            if {$point in $locked} {
-                if {$pdc > [lindex $worst_locked 0]} {
-                    set worst_locked [list $pdc $point]
-                }
-            } elseif {$pdc > [lindex $worst_crossing 0]} {
-                set worst_crossing [list $pdc $point]
-            }
-        }
-        if {[dict get $run process] eq "ss" && [dict get $run temp] < 0 && [dict get $run vdd] == $lowest} {
-            set margin [dict get $result margins $point]
-            if {$margin < [lindex $least_headroom 0]} {
-                set least_headroom [list $margin $point]
-            }
-        }
-    }
-    list $worst_locked $worst_crossing $least_headroom
-}
-
-proc verdict {passes} {
-    expr {$passes ? "passes" : "breaks"}
-}
-
 if {[catch {gain::setup $root} message]} {
     refuse $message
 }
@@ -219,12 +178,12 @@ foreach {current name} $currents {
     if {abs([dict get $result design current_ma] - $current) > 1e-9} {
         refuse "$name holds a design current of [dict get $result design current_ma] mA, not $current mA"
     }
-    lassign [bounds $result] locked crossing headroom
+    lassign [gain::current_bounds $result] locked crossing headroom
     lappend lines [join [list $current [dbfmt [dict get $result s21_worst_db]] [dict get $result s21_worst_case] \
         [misses_text $result] [tight_text $result] \
-        "[format %.2f [lindex $locked 0]] [verdict [expr {[lindex $locked 0] <= $pdc_target_mw}]]" \
-        "[format %.2f [lindex $crossing 0]] at [lindex $crossing 1] [verdict [expr {[lindex $crossing 0] <= $pdc_target_mw}]]" \
-        "[format %.1f [lindex $headroom 0]] at [lindex $headroom 1] [verdict [expr {[lindex $headroom 0] >= $gain::headroom_min_mv}]]"] " | "]
+        "[format %.2f [lindex $locked 0]] [lindex $locked 2]" \
+        "[format %.2f [lindex $crossing 0]] at [lindex $crossing 1] [lindex $crossing 2]" \
+        "[format %.1f [lindex $headroom 0]] at [lindex $headroom 1] [lindex $headroom 2]"] " | "]
 }
 
 set path [dict get $options -out]
